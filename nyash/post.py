@@ -1,0 +1,172 @@
+# ----------------------------------------------------------------------------
+# post.py : sign-off post steps for the Nyash benches
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from nyash import measure
+from nyash.wavefile import read_wrdata
+
+
+class PostError(Exception):
+    pass
+
+
+# ---------------------------------------------------------------- run folder
+
+def _run_file(name):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise PostError("SIGNOFF_DIR is not set, so the run folder is unknown")
+    return Path(folder) / name
+
+
+def _supply(args):
+    if args.vdd is not None:
+        return args.vdd
+    text = os.environ.get("SIGNOFF_VDD")
+    if not text:
+        raise PostError("no supply voltage, give --vdd or set SIGNOFF_VDD")
+    try:
+        return float(text)
+    except ValueError:
+        raise PostError(f"SIGNOFF_VDD is not a number: {text!r}") from None
+
+
+def _hold_edges(args, data):
+    edges = measure.crossings(data["time"], data[args.clock], _supply(args) / 2, "fall")
+    print(f"{args.file}: {edges.size} falling edges of {args.clock}", file=sys.stderr)
+    return edges
+
+
+# ---------------------------------------------------------------- subcommands
+
+def thd(args):
+    data = read_wrdata(_run_file(args.file), [args.clock, args.output])
+    edges = _hold_edges(args, data)
+    needed = args.skip + args.samples
+    if edges.size < needed:
+        raise PostError(f"{args.file}: {edges.size} falling edges, {needed} needed")
+
+    reads = measure.sample_at(data["time"], data[args.output],
+                              edges[args.skip:needed] + args.delay)
+    return [("thd_dbc", measure.coherent_thd_db(reads, args.cycles)),
+            ("thd_samples", args.samples)]
+
+
+def feedthrough(args):
+    if args.floor_freq == args.freq:
+        raise PostError("--floor-freq must differ from --freq")
+    data = read_wrdata(_run_file(args.file), [args.input, args.output])
+    time = data["time"]
+    window = (args.start, args.stop)
+
+    amp_in = measure.sine_amplitude(time, data[args.input], args.freq, *window)
+    amp_out = measure.sine_amplitude(time, data[args.output], args.freq, *window)
+    amp_floor = measure.sine_amplitude(time, data[args.output], args.floor_freq, *window,
+                                       others=(args.freq,))
+    print(f"{args.file}: input {amp_in:.6g} V, output {amp_out:.6g} V, "
+          f"floor {amp_floor:.6g} V", file=sys.stderr)
+    return [("feedthrough_db", measure.feedthrough_db(amp_out, amp_in)),
+            ("floor_db", measure.feedthrough_db(amp_floor, amp_in))]
+
+
+def settle(args):
+    data = read_wrdata(_run_file(args.file), [args.clock, args.output])
+    edges = _hold_edges(args, data)
+    if edges.size < args.edges:
+        raise PostError(f"{args.file}: {edges.size} falling edges, {args.edges} needed")
+
+    errors = measure.settling_errors(data["time"], data[args.output],
+                                     edges[:args.edges], args.delay, args.final)
+    figures = [(args.name, 1e3 * errors.max())]
+    figures += [(f"{args.name}_edge{number}", 1e3 * error)
+                for number, error in enumerate(errors, start=1)]
+    return figures
+
+
+# ---------------------------------------------------------------- command line
+
+def _count(text):
+    value = int(text)
+    if value < 0:
+        raise argparse.ArgumentTypeError(f"must not be negative, got {value}")
+    return value
+
+
+def _positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be 1 or more, got {value}")
+    return value
+
+
+def _parser():
+    parser = argparse.ArgumentParser(prog="python3 -m nyash.post",
+                                     description="Print bench figures from a "
+                                     "wrdata file in $SIGNOFF_DIR.")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    # thd
+    command = commands.add_parser("thd", help="held-sample THD")
+    command.set_defaults(handler=thd)
+    command.add_argument("--file", required=True)
+    command.add_argument("--clk", dest="clock", required=True)
+    command.add_argument("--out", dest="output", required=True)
+    command.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
+    command.add_argument("--skip", type=_count, required=True)
+    command.add_argument("--samples", type=_positive, required=True)
+    command.add_argument("--cycles", type=_positive, required=True)
+    command.add_argument("--delay", type=float, required=True)
+
+    # feedthrough
+    command = commands.add_parser("feedthrough", help="hold feedthrough")
+    command.set_defaults(handler=feedthrough)
+    command.add_argument("--file", required=True)
+    command.add_argument("--in", dest="input", required=True)
+    command.add_argument("--out", dest="output", required=True)
+    command.add_argument("--freq", type=float, required=True)
+    command.add_argument("--start", type=float, required=True)
+    command.add_argument("--stop", type=float, required=True)
+    command.add_argument("--floor-freq", type=float, required=True)
+
+    # settle
+    command = commands.add_parser("settle", help="settling error after hold edges")
+    command.set_defaults(handler=settle)
+    command.add_argument("--file", required=True)
+    command.add_argument("--clk", dest="clock", required=True)
+    command.add_argument("--out", dest="output", required=True)
+    command.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
+    command.add_argument("--delay", type=float, required=True)
+    command.add_argument("--final", type=float, nargs=2, required=True,
+                         metavar=("BEGIN", "END"))
+    command.add_argument("--edges", type=_positive, required=True)
+    command.add_argument("--name", default="error_mv", help="figure name, in mV")
+    return parser
+
+
+def _format(value):
+    if isinstance(value, int):
+        return str(value)
+    if not math.isfinite(value):
+        raise PostError(f"figure is {value}")
+    return f"{value:.6g}"
+
+
+def main(argv=None):
+    args = _parser().parse_args(argv)
+    try:
+        lines = [f"{name} = {_format(value)}" for name, value in args.handler(args)]
+    except (PostError, ValueError, OSError) as error:
+        print(f"nyash.post {args.command}: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,24 @@
+* ----------------------------------------------------------------------------
+* nyash_th.spice : Nyash track-and-hold macro, top level
+* ----------------------------------------------------------------------------
+
+.subckt nyash_th VDD VSS VIN VREF TRIM_LO TRIM_HI IBIAS CLK
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT HOLD
+
+* sampling front end and input pairs
+xcore   VDD VSS VIN VREF VTRIM VOUT TRK TRK_B PB DA DB          nyash_core
+
+* mirror, second stage, compensation
+xamp    VDD VSS DA DB PB VOUT                                   nyash_amp
+
+* bias
+xbias   VDD VSS IBIAS PB                                        nyash_bias
+
+* switch driver
+xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver
+
+* offset trim
+xtrim   VDD VSS TRIM_LO TRIM_HI TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTRIM
++       nyash_trimdac
+
+.ends nyash_th

@@ -1,0 +1,45 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -80 -20 80 220 {}
+L 4 -100 0 -80 0 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
+T {VDD} -75 -6 0 0 0.2 0.2 {}
+L 4 -100 20 -80 20 {}
+B 5 -102.5 17.5 -97.5 22.5 {name=VSS dir=inout}
+T {VSS} -75 14 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+B 5 -102.5 37.5 -97.5 42.5 {name=VIN dir=in}
+T {VIN} -75 34 0 0 0.2 0.2 {}
+L 4 -100 60 -80 60 {}
+B 5 -102.5 57.5 -97.5 62.5 {name=VREF dir=in}
+T {VREF} -75 54 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=VTRIM dir=in}
+T {VTRIM} -75 74 0 0 0.2 0.2 {}
+L 4 -100 100 -80 100 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=VOUT dir=in}
+T {VOUT} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=TRK dir=in}
+T {TRK} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=TRK_B dir=in}
+T {TRK_B} -75 134 0 0 0.2 0.2 {}
+L 4 -100 160 -80 160 {}
+B 5 -102.5 157.5 -97.5 162.5 {name=PB dir=in}
+T {PB} -75 154 0 0 0.2 0.2 {}
+L 4 -100 180 -80 180 {}
+B 5 -102.5 177.5 -97.5 182.5 {name=DA dir=out}
+T {DA} -75 174 0 0 0.2 0.2 {}
+L 4 -100 200 -80 200 {}
+B 5 -102.5 197.5 -97.5 202.5 {name=DB dir=out}
+T {DB} -75 194 0 0 0.2 0.2 {}
+T {@symname} -80 -40 0 0 0.3 0.3 {}
+T {@name} 40 -40 0 0 0.2 0.2 {}
