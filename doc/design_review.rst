@@ -82,8 +82,7 @@ The table lists each fault with its failing case, severity, fix and cover.
        of the two pairs from cancelling.
      - medium
      - Tails of 400 um2 each, about 0.5 % sigma by area.
-     - Mismatch THD run outside CI; not built yet, pending as
-       ``thd-mismatch``.
+     - Row ``thd_mismatch`` (8 mismatch samples at tt, held to -60 dBc).
    * - R8
      - A part whose offset falls just inside a code step. A sign-driven
        search leaves a whole LSB.
@@ -113,9 +112,11 @@ The table lists each fault with its failing case, severity, fix and cover.
      - A 3-sigma part with 3 % tail mismatch reaches about -58 dBc, while
        the thd row runs without mismatch.
      - medium
-     - Tails sized for about 0.5 % sigma. A mismatch THD run held to
-       -60 dBc is still to be built.
-     - Pending as ``thd-mismatch``.
+     - Tails sized for about 0.5 % sigma. The run showed a larger cause: a
+       constant mismatch current at DB is divided by the pair
+       transconductance, which falls at 0.2 V differential, and gives a
+       second harmonic down to -43.7 dBc. Not fixed yet.
+     - Row ``thd_mismatch``, listed in ``signoff/pending`` with its figures.
    * - C3
      - An overlapping or inverted HOLD passes every row, because nothing in
        the macro reads HOLD.

@@ -47,6 +47,24 @@ output stage kicks on PB off the hold nodes. H1 - H2 improved by 3 dB, but
 the two tail currents then differed during settling and THD fell to
 -42.5 dBc. Both tails stay on one PB.
 
+1.6 Second harmonic with mismatch
+---------------------------------
+Eight mismatch samples at tt gave THD from -61.3 to -43.7 dBc, second
+harmonic dominant, against -63.1 dBc without mismatch. A mismatch current
+at DB (mirror or output stage) is a constant that the loop must cancel
+through the pairs, whose transconductance falls by about 30 % at 0.2 V
+differential, so the error it leaves is even in the signal. No fix is in
+place yet; the row ``thd_mismatch`` is pending.
+
+1.7 Distortion and settling at the corners
+------------------------------------------
+THD misses at ss_cold, ss_hot, ff_hot and fs_hot (worst -45.9 dBc at
+fs_hot), and settling misses at ss_cold, ss_hot and fs_hot after the steps
+5 ns before the hold edge (worst 0.73 mV at ss_cold). At fs_hot and VIN
+0.25 V the conducting input devices sit at the edge of saturation (0.38 V
+across against a saturation voltage of 0.39 V), and the loop gain falls to
+43 dB. No fix is in place yet; both rows are pending.
+
 2. Benches
 ==========
 

@@ -2,6 +2,8 @@
 # test_tester.py : production trim tester, deck and log handling
 # ----------------------------------------------------------------------------
 
+import subprocess
+
 import pytest
 
 from nyash import tester
@@ -46,24 +48,25 @@ def test_figures_skip_garbled_values():
     assert "offset_mv" not in tester.figures("offset_mv = nan(x)\n")
 
 
-def test_missing_figure_fails(tmp_path, monkeypatch):
-    class Run:
-        returncode = 0
-        stdout = "h1_h2_mv = 0.3\n"
-        stderr = ""
+def fake_ngspice(monkeypatch, stdout, stderr="", returncode=0):
+    run = subprocess.CompletedProcess([], returncode, stdout, stderr)
+    monkeypatch.setattr(tester.subprocess, "run", lambda *args, **kwargs: run)
 
-    monkeypatch.setattr(tester.subprocess, "run", lambda *args, **kwargs: Run())
+
+def test_missing_figure_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "h1_h2_mv = 0.3\n")
     with pytest.raises(tester.TesterError, match="no offset_mv"):
         tester.simulate(tmp_path, "step", "* deck\n")
 
 
 def test_ngspice_error_fails(tmp_path, monkeypatch):
-    class Run:
-        returncode = 0
-        stdout = "offset_mv = 1\nh1_h2_mv = 0.3\n"
-        stderr = "Error: no such vector\n"
+    fake_ngspice(monkeypatch, "offset_mv = 1\nh1_h2_mv = 0.3\n", "Error: no such vector\n")
+    with pytest.raises(tester.TesterError, match="ngspice failed"):
+        tester.simulate(tmp_path, "step", "* deck\n")
 
-    monkeypatch.setattr(tester.subprocess, "run", lambda *args, **kwargs: Run())
+
+def test_ngspice_exit_status_fails(tmp_path, monkeypatch):
+    fake_ngspice(monkeypatch, "offset_mv = 1\nh1_h2_mv = 0.3\n", returncode=1)
     with pytest.raises(tester.TesterError, match="ngspice failed"):
         tester.simulate(tmp_path, "step", "* deck\n")
 

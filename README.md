@@ -28,13 +28,14 @@ schematic netlists (no layout is drawn yet), at the five locked corners
 (tt; ss at 1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at 1.62 V, 105 C).
 Noise is an estimate from `.noise`, because ngspice has no periodic noise
 analysis. The table gives the typical figure, the worst over the corners
-and the specification's limit.
+and the limit; the mismatch THD row is the project's own.
 
 | Row | tt | Worst (corner) | Limit | Status |
 |---|---|---|---|---|
 | Held error over the input range | 5.62 mV | 7.46 mV (ff_hot) | 15 mV | met |
 | Hold feedthrough, 5 MHz full scale | -134 dB | -118 dB (ff_hot) | -60 dB | met, schematic only |
 | Held-sample THD, 4.84 MHz | -63.1 dBc | -45.9 dBc (fs_hot) | -60 dBc | missed at four corners |
+| Held-sample THD with mismatch (8 samples) | -61.3 to -43.7 dBc | | -60 dBc | missed |
 | Settling 40 ns after hold | 0.19 mV | 0.73 mV (ss_cold) | 0.25 mV | missed at three corners |
 | Offset before trim, mean ± 3 sigma (30 samples) | -8.3 to 11.1 mV | | ±15 mV | met |
 | Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.76 mV worst | | 1.5 mV | met |
@@ -79,5 +80,7 @@ Debian packages that the Makefile uses and calls `make setup check`.
 
 ## 4. Timing and CPU
 
-A whole `signoff run signoff/nyash.toml` took 9 min 14 s of wall time and
-67 CPU minutes on 8 cores (the trim bench alone is about 110 s a sample).
+`.ci/run` in a fresh clone took 8 min 17 s of wall time and 60 CPU minutes
+on 8 cores, before the mismatch THD row was added; that row adds eight THD
+runs of about 160 s each. The trim bench costs about 110 s a sample, and the
+sign-off spreads the samples of the two mismatch rows over the cores.
