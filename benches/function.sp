@@ -49,7 +49,8 @@ let held_error_mv = worst*1e3
 print held_error_mv
 
 * ---------------------------------------------------------------- headroom
-* first sample holds 0.25 V, last sample holds 0.65 V
+* First sample holds 0.25 V, last sample holds 0.65 V. A pair device stays
+* saturated while its drain is less than one threshold above its gate.
 meas tran t_low when v(clk)=$&half fall=1
 meas tran t_high when v(clk)=$&half fall=8
 let t_low_read = t_low + 40n
@@ -58,10 +59,13 @@ meas tran tail_low find v(xdut.xcore.t1) at=$&t_low_read
 meas tran tail_high find v(xdut.xcore.t1) at=$&t_high_read
 meas tran da_low find v(xdut.da) at=$&t_low_read
 meas tran db_low find v(xdut.db) at=$&t_low_read
+meas tran da_high find v(xdut.da) at=$&t_high_read
+meas tran db_high find v(xdut.db) at=$&t_high_read
 let tail_vsd_high_mv = (vdd_run - tail_high)*1e3
 let tail_vsd_low_mv = (vdd_run - tail_low)*1e3
 let drain_over_gate_low_mv = (max(da_low, db_low) - 0.25)*1e3
-print tail_vsd_high_mv tail_vsd_low_mv drain_over_gate_low_mv
+let drain_over_gate_high_mv = (max(da_high, db_high) - 0.65)*1e3
+print tail_vsd_high_mv tail_vsd_low_mv drain_over_gate_low_mv drain_over_gate_high_mv
 
 * ---------------------------------------------------------------- driver timing
 * second sample: TRK fall, TRK_B rise and HOLD rise follow the CLK fall,

@@ -130,3 +130,15 @@ C {capa.sym} 600 1250 0 0 {name=CW4 m=1 value=15f}
 C {lab_pin.sym} 600 1220 0 0 {name=l78 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 600 1280 0 0 {name=l79 sig_type=std_logic lab=VSS}
 T {VTRIM route from DAC} 640 1285 0 0 0.15 0.15 {}
+C {capa.sym} 800 1250 0 0 {name=CW5 m=1 value=30f}
+C {lab_pin.sym} 800 1220 0 0 {name=l80 sig_type=std_logic lab=TRK}
+C {lab_pin.sym} 800 1280 0 0 {name=l81 sig_type=std_logic lab=VSS}
+T {TRK route from driver} 840 1285 0 0 0.15 0.15 {}
+C {capa.sym} 1000 1250 0 0 {name=CW6 m=1 value=30f}
+C {lab_pin.sym} 1000 1220 0 0 {name=l82 sig_type=std_logic lab=TRK_B}
+C {lab_pin.sym} 1000 1280 0 0 {name=l83 sig_type=std_logic lab=VSS}
+T {TRK_B route from driver} 1040 1285 0 0 0.15 0.15 {}
+C {capa.sym} 1200 1250 0 0 {name=CW7 m=1 value=30f}
+C {lab_pin.sym} 1200 1220 0 0 {name=l84 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1200 1280 0 0 {name=l85 sig_type=std_logic lab=VSS}
+T {PB route from bias} 1240 1285 0 0 0.15 0.15 {}
