@@ -32,16 +32,16 @@ and the limit; the mismatch THD row is the project's own.
 
 | Row | tt | Worst (corner) | Limit | Status |
 |---|---|---|---|---|
-| Held error over the input range | 5.62 mV | 7.46 mV (ff_hot) | 15 mV | met |
-| Hold feedthrough, 5 MHz full scale | -134 dB | -118 dB (ff_hot) | -60 dB | met, schematic only |
+| Held error over the input range | 5.62 mV | 7.40 mV (ff_hot) | 15 mV | met |
+| Hold feedthrough, 5 MHz full scale | -135 dB | -119 dB (ff_hot) | -60 dB | met, schematic only |
 | Held-sample THD, 4.84 MHz | -63.1 dBc | -45.9 dBc (fs_hot) | -60 dBc | missed at four corners |
-| Held-sample THD with mismatch (8 samples) | -61.3 to -43.7 dBc | | -60 dBc | missed |
+| Held-sample THD with mismatch (8 samples) | -60.9 to -43.7 dBc | | -60 dBc | missed |
 | Settling 40 ns after hold | 0.19 mV | 0.73 mV (ss_cold) | 0.25 mV | missed at three corners |
 | Offset before trim, mean ± 3 sigma (30 samples) | -8.3 to 11.1 mV | | ±15 mV | met |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.76 mV worst | | 1.5 mV | met |
-| Phase margin, track / hold | 101 / 101 deg | 86.6 / 87.2 deg (fs_hot) | 60 deg | met |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.77 mV worst | | 1.5 mV | met |
+| Phase margin, track / hold | 95.3 / 95.3 deg | 86.6 / 87.2 deg (fs_hot) | 60 deg | met |
 | Power | 1.71 mW | | 3.6 mW | met |
-| kT/C noise at 105 C (estimate) | 66.4 uV | 72.7 uV (ff_hot) | 100 uV | met |
+| kT/C noise at 105 C (estimate) | 69.5 uV | 72.7 uV (ff_hot) | 100 uV | met |
 | Model agreement | | | 2 dB | model not built |
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI
@@ -80,7 +80,7 @@ Debian packages that the Makefile uses and calls `make setup check`.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone took 8 min 17 s of wall time and 60 CPU minutes
-on 8 cores, before the mismatch THD row was added; that row adds eight THD
-runs of about 160 s each. The trim bench costs about 110 s a sample, and the
-sign-off spreads the samples of the two mismatch rows over the cores.
+`.ci/run` in a fresh clone, with an empty HOME, took 12 min 51 s of wall
+time and 96 CPU minutes on 8 cores. The trim bench costs about 110 s a
+sample and a THD run about 160 s; sign-off spreads the samples of the two
+mismatch rows over the cores.
