@@ -13,7 +13,8 @@ The plan was reviewed before design by reading alone, against the
 specification and the locked limits. A second reading of the plan found three
 more cases (C1 to C3). Each fault below was worked by hand; the column "Cover"
 names the test or run that now shows it. A run marked pending is listed in
-``signoff/pending`` with its reason.
+``signoff/pending`` with its reason. Figures given for the built design come
+from schematic runs of the sign-off benches.
 
 The table lists each fault with its failing case, severity, fix and cover.
 

@@ -6,6 +6,10 @@
 Nyash design failures
 ==============================
 
+Every figure here comes from a simulation of the schematic netlists, at tt
+unless a corner is named: the sign-off benches run by ``signoff sim`` or
+``signoff run``, or copies of the same decks with one block changed.
+
 1. Circuit
 ==========
 
