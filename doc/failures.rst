@@ -53,7 +53,7 @@ the two tail currents then differed during settling and THD fell to
 
 1.6 Second harmonic with mismatch
 ---------------------------------
-Eight mismatch samples at tt gave THD from -61.3 to -43.7 dBc, second
+Eight mismatch samples at tt gave THD from -60.9 to -43.7 dBc, second
 harmonic dominant, against -63.1 dBc without mismatch. A mismatch current
 at DB (mirror or output stage) is a constant that the loop must cancel
 through the pairs, whose transconductance falls by about 30 % at 0.2 V
