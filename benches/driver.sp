@@ -15,7 +15,8 @@ rclk     clk_s    clk      100
 xdut     vdd 0 clk trk trk_b hold  nyash_driver
 
 * ---------------------------------------------------------------- switch load
-* NMOS and PMOS of the two sample switches, channels at mid-scale
+* NMOS and PMOS of the two sample switches and the charge-cancelling
+* dummies on TRK_B, channels at mid-scale
 vin_s    vin_s    0        0.45
 rin      vin_s    vin      100
 
@@ -32,6 +33,15 @@ xs1p     vin  trk_b  vin  vdd  sky130_fd_pr__pfet_01v8      L=0.15  W=20  nf=2
 + pd='2*int((2+1)/2) * (20/2 + 0.29)'  ps='2*int((2+2)/2) * (20/2 + 0.29)'
 + nrd='0.29 / 20'  nrs='0.29 / 20'  sa=0  sb=0  sd=0  mult=1  m=1
 xs2p     vin  trk_b  vin  vdd  sky130_fd_pr__pfet_01v8      L=0.15  W=20  nf=2
++ ad='int((2+1)/2) * 20/2 * 0.29'  as='int((2+2)/2) * 20/2 * 0.29'
++ pd='2*int((2+1)/2) * (20/2 + 0.29)'  ps='2*int((2+2)/2) * (20/2 + 0.29)'
++ nrd='0.29 / 20'  nrs='0.29 / 20'  sa=0  sb=0  sd=0  mult=1  m=1
+
+xs1d     vin  trk_b  vin  0    sky130_fd_pr__nfet_01v8_lvt  L=0.15  W=20  nf=2
++ ad='int((2+1)/2) * 20/2 * 0.29'  as='int((2+2)/2) * 20/2 * 0.29'
++ pd='2*int((2+1)/2) * (20/2 + 0.29)'  ps='2*int((2+2)/2) * (20/2 + 0.29)'
++ nrd='0.29 / 20'  nrs='0.29 / 20'  sa=0  sb=0  sd=0  mult=1  m=1
+xs2d     vin  trk_b  vin  0    sky130_fd_pr__nfet_01v8_lvt  L=0.15  W=20  nf=2
 + ad='int((2+1)/2) * 20/2 * 0.29'  as='int((2+2)/2) * 20/2 * 0.29'
 + pd='2*int((2+1)/2) * (20/2 + 0.29)'  ps='2*int((2+2)/2) * (20/2 + 0.29)'
 + nrd='0.29 / 20'  nrs='0.29 / 20'  sa=0  sb=0  sd=0  mult=1  m=1

@@ -21,6 +21,7 @@ rin      vin_s    vin      100
 .options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 num_threads=1
 
 .control
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vin) v(vout)

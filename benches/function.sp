@@ -26,7 +26,8 @@ rin      vin_s    vin      100
 .options method=gear reltol=1e-4 num_threads=1
 
 .control
-save v(clk) v(vin) v(vout) v(hold) v(vdd) v(xdut.trk) v(xdut.trk_b) v(xdut.xcore.t1) v(xdut.xcore.t2) v(xdut.da) v(xdut.db)
+save v(clk) v(vin) v(vout) v(hold) v(vdd) v(xdut.trk) v(xdut.trk_b) v(xdut.da) v(xdut.db)
++ v(xdut.xcore.t1a) v(xdut.xcore.t1b) v(xdut.xcore.t2a) v(xdut.xcore.t2b)
 run
 
 * ---------------------------------------------------------------- held error
@@ -49,23 +50,33 @@ let held_error_mv = worst*1e3
 print held_error_mv
 
 * ---------------------------------------------------------------- headroom
-* First sample holds 0.25 V, last sample holds 0.65 V. A pair device stays
-* saturated while its drain is less than one threshold above its gate.
+* First sample holds 0.25 V, last sample holds 0.65 V. Each tail prints its
+* source-drain voltage; a pair device stays saturated while its drain is
+* less than one threshold above its gate; DB must sit at DA.
 meas tran t_low when v(clk)=$&half fall=1
 meas tran t_high when v(clk)=$&half fall=8
 let t_low_read = t_low + 40n
 let t_high_read = t_high + 40n
-meas tran tail_low find v(xdut.xcore.t1) at=$&t_low_read
-meas tran tail_high find v(xdut.xcore.t1) at=$&t_high_read
+foreach tail t1a t1b t2a t2b
+  meas tran tail_low find v(xdut.xcore.$tail) at=$&t_low_read
+  meas tran tail_high find v(xdut.xcore.$tail) at=$&t_high_read
+  let tail_vsd_low_$tail = (vdd_run - tail_low)*1e3
+  let tail_vsd_high_$tail = (vdd_run - tail_high)*1e3
+end
+let tail_vsd_low_mv = min(min(tail_vsd_low_t1a, tail_vsd_low_t1b), min(tail_vsd_low_t2a, tail_vsd_low_t2b))
+let tail_vsd_high_mv = min(min(tail_vsd_high_t1a, tail_vsd_high_t1b), min(tail_vsd_high_t2a, tail_vsd_high_t2b))
+print tail_vsd_low_t1a tail_vsd_low_t1b tail_vsd_low_t2a tail_vsd_low_t2b
+print tail_vsd_high_t1a tail_vsd_high_t1b tail_vsd_high_t2a tail_vsd_high_t2b
+print tail_vsd_low_mv tail_vsd_high_mv
 meas tran da_low find v(xdut.da) at=$&t_low_read
 meas tran db_low find v(xdut.db) at=$&t_low_read
 meas tran da_high find v(xdut.da) at=$&t_high_read
 meas tran db_high find v(xdut.db) at=$&t_high_read
-let tail_vsd_high_mv = (vdd_run - tail_high)*1e3
-let tail_vsd_low_mv = (vdd_run - tail_low)*1e3
+let db_da_low_mv = (db_low - da_low)*1e3
+let db_da_high_mv = (db_high - da_high)*1e3
 let drain_over_gate_low_mv = (max(da_low, db_low) - 0.25)*1e3
 let drain_over_gate_high_mv = (max(da_high, db_high) - 0.65)*1e3
-print tail_vsd_high_mv tail_vsd_low_mv drain_over_gate_low_mv drain_over_gate_high_mv
+print db_da_low_mv db_da_high_mv drain_over_gate_low_mv drain_over_gate_high_mv
 
 * ---------------------------------------------------------------- driver timing
 * second sample: TRK fall, TRK_B rise and HOLD rise follow the CLK fall,

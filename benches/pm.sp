@@ -14,8 +14,8 @@
 .subckt nyash_th VDD VSS VIN VREF TRIM_LO TRIM_HI IBIAS CLK
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT HOLD
 xcore   VDD VSS VIN VREF VTRIM FB TRK TRK_B PB DA DB              nyash_core
-xamp    VDD VSS DA DB PB VOUT                                   nyash_amp
-xbias   VDD VSS IBIAS PB                                        nyash_bias
+xamp    VDD VSS DA DB PL NB VOUT                                nyash_amp
+xbias   VDD VSS IBIAS PB PL NB                                  nyash_bias
 xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver
 xtrim   VDD VSS TRIM_LO TRIM_HI TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTRIM
 +       nyash_trimdac
@@ -35,6 +35,29 @@ rin      vin_s    vin      100
 
 .control
 save all
+
+* ---------------------------------------------------------------- loop gain over the input range
+* Track mode at both ends of the input range. Each value is kept as text,
+* because it must outlive the plot that holds it.
+foreach level 0.25 0.65
+  alter vin_s dc=$level
+  op
+  ac dec 40 10 2g
+  let loop = -v(vout)/v(xdut.inj)
+  let loop_db = db(loop)
+  let loop_re = re(loop)
+  meas ac gain_db find loop_db at=10
+  meas ac gain_real find loop_re at=10
+  if gain_real > 0
+    set gain_$level = "$&gain_db"
+  else
+    echo "error: the DC loop gain at VIN $level V has the positive-feedback sign"
+  end
+end
+alter vin_s dc=0.45
+
+* ---------------------------------------------------------------- margins at mid-scale
+setplot const
 let mode = 0
 while mode < 2
   if mode = 1
@@ -56,7 +79,9 @@ while mode < 2
       let track_deg = margin
       let track_ugf_mhz = ugf_hz/1e6
       let track_dc_gain_db = dc_gain_db
-      print track_deg track_ugf_mhz track_dc_gain_db
+      let dc_gain_025_db = $gain_0.25
+      let dc_gain_065_db = $gain_0.65
+      print track_deg track_ugf_mhz track_dc_gain_db dc_gain_025_db dc_gain_065_db
     else
       let hold_deg = margin
       let hold_ugf_mhz = ugf_hz/1e6

@@ -20,6 +20,7 @@ rin      vin_s    vin      100
 .options method=gear reltol=1e-4 num_threads=1
 
 .control
+set numdgt=12
 set wr_singlescale
 set wr_vecnames
 save v(clk) v(vout)

@@ -8,11 +8,11 @@
 * sampling front end and input pairs
 xcore   VDD VSS VIN VREF VTRIM VOUT TRK TRK_B PB DA DB          nyash_core
 
-* mirror, second stage, compensation
-xamp    VDD VSS DA DB PB VOUT                                   nyash_amp
+* mirror, bleeders, second stage, compensation
+xamp    VDD VSS DA DB PL NB VOUT                                nyash_amp
 
 * bias
-xbias   VDD VSS IBIAS PB                                        nyash_bias
+xbias   VDD VSS IBIAS PB PL NB                                  nyash_bias
 
 * switch driver
 xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver

@@ -4,51 +4,73 @@ K {}
 V {}
 S {}
 E {}
-T {nyash_amp.sch : mirror load, second stage and Miller compensation} 0 -300 0 0 0.4 0.4 {}
+T {nyash_amp.sch : mirror load, bleeders, second stage and Miller compensation} 0 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -140 0 0 {name=p3 lab=DA}
 C {ipin.sym} -600 -110 0 0 {name=p4 lab=DB}
-C {ipin.sym} -600 -80 0 0 {name=p5 lab=PB}
-C {opin.sym} -600 -50 0 0 {name=p6 lab=VOUT}
+C {ipin.sym} -600 -80 0 0 {name=p5 lab=PL}
+C {ipin.sym} -600 -50 0 0 {name=p6 lab=NB}
+C {opin.sym} -600 -20 0 0 {name=p7 lab=VOUT}
 T {mirror} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MM1 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l7 sig_type=std_logic lab=DA}
-C {lab_pin.sym} -20 0 0 0 {name=l8 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 20 30 0 0 {name=l9 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l10 sig_type=std_logic lab=VSS}
-T {diode: 200 uA, VGS near 0.58 V leaves the input pairs saturated at 0.25 V} 40 35 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
+T {diode: 100 uA after the bleeders, 1 uA/um keeps DA low for the pairs at VIN 0.25 V} 40 35 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MM2 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 320 -30 0 0 {name=l11 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 280 0 0 0 {name=l12 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 320 30 0 0 {name=l13 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 320 0 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {copy of MM1} 340 35 0 0 0.15 0.15 {}
-T {second stage} 0 150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 250 0 0 {name=MO L=1 W=250 nf=25 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 220 0 0 {name=l15 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} -20 250 0 0 {name=l16 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 20 280 0 0 {name=l17 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 20 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
-T {500 uA at the mirror current density, so DB sits at DA and the pairs stay symmetric} 40 285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 250 0 0 {name=ML L=0.5 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 280 0 0 {name=l19 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 280 250 0 0 {name=l20 sig_type=std_logic lab=PB}
-C {lab_pin.sym} 320 220 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 320 250 0 0 {name=l22 sig_type=std_logic lab=VDD}
-T {about 500 uA: a rising step must slew 2 pF plus CC at 90 V/us} 340 285 0 0 0.15 0.15 {}
-T {compensation} 0 400 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 500 0 0 {name=RZ W=1 L=1.3 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 470 0 0 {name=l23 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 0 530 0 0 {name=l24 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} -20 500 0 0 {name=l25 sig_type=std_logic lab=VSS}
-T {RZ: 0.8 kohm, above 1/gm of MO, zero in left half plane} 40 535 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 500 0 0 {name=CC model=cap_mim_m3_1 W=27 L=27 MF=2 spiceprefix=X}
-C {lab_pin.sym} 300 470 0 0 {name=l26 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 300 530 0 0 {name=l27 sig_type=std_logic lab=VOUT}
-T {CC: 3 pF, UGF 39 MHz, bottom plate on VOUT} 340 535 0 0 0.15 0.15 {}
-T {estimated wire loads, removed when drawn} 0 650 0 0 0.3 0.3 {}
-C {capa.sym} 0 750 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 720 0 0 {name=l28 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 0 780 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {VOUT route to pin} 40 785 0 0 0.15 0.15 {}
+T {bleeders} 0 120 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MBA L=8 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 190 0 0 {name=l9 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 20 250 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 220 0 0 {name=l11 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 20 220 0 0 {name=l12 sig_type=std_logic lab=VSS}
+T {takes 300 of the 400 uA, so the mirror mismatch current is cut; long L for match and output resistance} 40 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MBB L=8 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 190 0 0 {name=l13 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 320 250 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 280 220 0 0 {name=l15 sig_type=std_logic lab=NB}
+C {lab_pin.sym} 320 220 0 0 {name=l16 sig_type=std_logic lab=VSS}
+T {copy of MBA} 340 255 0 0 0.15 0.15 {}
+T {second stage} 0 350 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MO L=1 W=650 nf=65 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 420 0 0 {name=l17 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 480 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 450 0 0 {name=l19 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 20 450 0 0 {name=l20 sig_type=std_logic lab=VSS}
+T {600 uA at the mirror density, so DB sits at DA} 40 485 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=ML L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 480 0 0 {name=l21 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 320 420 0 0 {name=l22 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 280 450 0 0 {name=l23 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 320 450 0 0 {name=l24 sig_type=std_logic lab=VDD}
+T {600 uA, 2 uA/um as its PL diode; its own bias keeps VOUT steps off PB} 340 485 0 0 0.15 0.15 {}
+T {compensation} 0 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RZ W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 670 0 0 {name=l25 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 0 730 0 0 {name=l26 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} -20 700 0 0 {name=l27 sig_type=std_logic lab=VSS}
+T {about 1 kohm, zero above the unity-gain frequency} 40 735 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 670 0 0 {name=l28 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 300 730 0 0 {name=l29 sig_type=std_logic lab=VOUT}
+T {CC: 1.8 pF, 40 to 53 MHz loop bandwidth over the corners} 340 735 0 0 0.15 0.15 {}
+T {estimated wire loads, removed when drawn} 0 850 0 0 0.3 0.3 {}
+C {capa.sym} 0 950 0 0 {name=CW1 m=1 value=20f}
+C {lab_pin.sym} 0 920 0 0 {name=l30 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 0 980 0 0 {name=l31 sig_type=std_logic lab=VSS}
+T {VOUT route to pin} 40 985 0 0 0.15 0.15 {}
+C {capa.sym} 200 950 0 0 {name=CW2 m=1 value=10f}
+C {lab_pin.sym} 200 920 0 0 {name=l32 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 200 980 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {DA route from the core} 240 985 0 0 0.15 0.15 {}
+C {capa.sym} 400 950 0 0 {name=CW3 m=1 value=10f}
+C {lab_pin.sym} 400 920 0 0 {name=l34 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 400 980 0 0 {name=l35 sig_type=std_logic lab=VSS}
+T {DB route from the core} 440 985 0 0 0.15 0.15 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -21,10 +21,13 @@ L 4 -100 60 -80 60 {}
 B 5 -102.5 57.5 -97.5 62.5 {name=DB dir=in}
 T {DB} -75 54 0 0 0.2 0.2 {}
 L 4 -100 80 -80 80 {}
-B 5 -102.5 77.5 -97.5 82.5 {name=PB dir=in}
-T {PB} -75 74 0 0 0.2 0.2 {}
+B 5 -102.5 77.5 -97.5 82.5 {name=PL dir=in}
+T {PL} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=VOUT dir=out}
-T {VOUT} -75 94 0 0 0.2 0.2 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=NB dir=in}
+T {NB} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VOUT dir=out}
+T {VOUT} -75 114 0 0 0.2 0.2 {}
 T {@symname} -80 -40 0 0 0.3 0.3 {}
 T {@name} 40 -40 0 0 0.2 0.2 {}
