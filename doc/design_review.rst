@@ -50,18 +50,19 @@ The table lists each fault with its failing case, severity, fix and cover.
      - ss_cold at 1.62 V and VIN 0.65 V with 0.2 V on each pair. The tail
        node rises to about 1.4 V.
      - medium
-     - Tail saturation voltage at most 0.15 V (0.12 V as built, W/L 400/1).
+     - Tail saturation voltage at most 0.12 V (0.11 V at ss_cold as built,
+       split tails of W/L 400/1).
      - ``benches/function.sp`` prints the tail source-drain voltage at
        VIN 0.65 V.
    * - R4
      - settle at tt. A full-scale step moves the tail of pair 2, whose VTRIM
        device draws about 70 fC through its gate and kicks VTRIM.
      - high
-     - DAC output resistance times its filter capacitance at most 10 ns
-       (2.4 ns at ss_hot as built).
-     - ``benches/settle.sp`` prints ``vtrim_dev_mv`` at the read; row
-       ``settling``; ``benches/trimdac.sp`` prints ``tau_ns`` and
-       ``kick_mv``.
+     - DAC output resistance times its filter capacitance at most 6 ns
+       (4.8 ns at ss_hot as built).
+     - Rows ``settling``, ``vtrim_deviation`` (from ``vtrim_dev_mv`` of
+       ``benches/settle.sp``) and ``dac_time_constant`` (``tau_ns`` of
+       ``benches/trimdac.sp``).
    * - R5
      - offset_trimmed at the supply and temperature extremes. VREF through
        1 kohm against VIN through 100 ohm splits the S2 and S1 channel
@@ -82,8 +83,10 @@ The table lists each fault with its failing case, severity, fix and cover.
      - thd with mismatch. Unequal tail currents stop the third-order terms
        of the two pairs from cancelling.
      - medium
-     - Tails of 400 um2 each, about 0.5 % sigma by area.
-     - Row ``thd_mismatch`` (8 mismatch samples at tt, held to -60 dBc).
+     - Split tails of 400 um2 each; the bleeders of R13 remove most of the
+       mismatch current at DB.
+     - Row ``thd_mismatch`` (8 mismatch samples at tt, held to -60 dBc) and
+       ``make thd-mismatch`` (30 samples, ``doc/records/thd_mismatch.txt``).
    * - R8
      - A part whose offset falls just inside a code step. A sign-driven
        search leaves a whole LSB.
@@ -100,8 +103,9 @@ The table lists each fault with its failing case, severity, fix and cover.
      - A core layout with a DRC error, an LVS mismatch or too much coupling
        from VIN to H1, under a configuration that never draws it.
      - medium
-     - ``signoff/nyash_core.toml`` of kind analog once the core is drawn.
-     - Not built yet, pending as ``core-layout``.
+     - ``signoff/nyash_core.toml`` of kind analog runs DRC, LVS and
+       extraction; ``signoff/nyash.toml`` simulates the extracted core.
+     - Both configurations in CI; planted fault ``layout_s1_contacts``.
    * - C1
      - A step 5 ns before CLK falls leaves the amplifier 45 ns; a bench that
        steps only at the start of track allows 90 ns and hides the miss.
@@ -113,11 +117,9 @@ The table lists each fault with its failing case, severity, fix and cover.
      - A 3-sigma part with 3 % tail mismatch reaches about -58 dBc, while
        the thd row runs without mismatch.
      - medium
-     - Tails sized for about 0.5 % sigma. The run showed a larger cause: a
-       constant mismatch current at DB is divided by the pair
-       transconductance, which falls at 0.2 V differential, and gives a
-       second harmonic down to -43.7 dBc. Not fixed yet.
-     - Row ``thd_mismatch``, listed in ``signoff/pending`` with its figures.
+     - Tails sized for about 0.5 % sigma. The run showed a larger cause, a
+       mismatch current at DB, which R13 fixes.
+     - Row ``thd_mismatch``.
    * - C3
      - An overlapping or inverted HOLD passes every row, because nothing in
        the macro reads HOLD.
@@ -127,3 +129,153 @@ The table lists each fault with its failing case, severity, fix and cover.
      - Rows ``hold_gap_fall``, ``hold_gap_rise`` at every corner, and
        ``hold_gap_fall_fast_cold``, ``hold_gap_rise_fast_cold`` at ff,
        1.98 V and 0 C.
+
+2. Review of the first circuit and the revised budgets
+======================================================
+
+The first whole circuit was read device by device and probed in a few short
+runs, and the revised budgets were read again by hand. The findings below
+were fixed in the amplifier repair; figures quoted as built come from the
+sign-off benches with the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R11
+     - The output source at L 0.5 against a bias diode at L 1 moves DB - DA
+       from -2.5 mV (ss_cold) to +12 mV (fs_hot), which gives about
+       -53 dBc of second harmonic at fs_hot.
+     - high
+     - ML mirrors its own diode PL at the same length and density, and MO
+       runs at the mirror density; DB - DA stays between -7 and +10 mV.
+     - ``benches/function.sp`` prints ``db_da_low_mv`` and
+       ``db_da_high_mv``; row ``thd`` at every corner.
+   * - R12
+     - The DC loop gain is about 44 dB at fs_hot against a 66 dB budget.
+     - high
+     - Degenerated pairs with bleeders under the mirror give 52 to 64 dB.
+       The 66 dB budget is not met; THD is met without it, because the
+       quadratic error in hold follows DB - DA and the input-device margin
+       rather than the gain (``doc/failures.rst`` 1.8 and 1.9).
+     - ``benches/pm.sp`` prints ``dc_gain_025_db``, ``track_dc_gain_db`` and
+       ``dc_gain_065_db``; row ``thd``.
+   * - R13
+     - Eight mismatch samples give -60.9 to -43.7 dBc: a mismatch current at
+       DB divided by a pair transconductance that falls 30 % at 0.2 V.
+     - high
+     - Split tails with 1.9 kohm between their sources, and bleeders that
+       carry 75 % of each side so that the mirror's mismatch current falls
+       with its current.
+     - Row ``thd_mismatch``; ``make thd-mismatch``.
+   * - R14
+     - Phase margin 87 to 101 deg with 3 pF of Miller capacitance; the late
+       step is 0.73 mV off at ss_cold.
+     - medium
+     - CC 1.8 pF with RZ about 1 kohm.
+     - Rows ``settling``, ``phase_margin_track`` and ``phase_margin_hold``.
+   * - R15
+     - The schematic shows feedthrough of -135 dB, because the coupling is
+       in the drawn wiring.
+     - high
+     - The core is drawn with S1 and S3 mirrored; feedthrough is judged on
+       its extraction.
+     - Row ``feedthrough`` on the extracted core; the core's own row
+       ``hold_coupling``; planted fault ``layout_s1_contacts``.
+   * - R16
+     - A loop of 30 MHz at 65 deg is still 0.8 mV off 45 ns after a late
+       step.
+     - high
+     - 41 to 55 MHz of loop bandwidth over the corners.
+     - Row ``settling`` with the late steps.
+   * - R17
+     - The VTRIM kick of the late step survives to the read.
+     - high
+     - DAC time constant at most 6 ns. The deviation at the read is still
+       0.06 to 0.14 mV against the 0.05 mV budget, because the input
+       devices are twice as large and couple more charge.
+     - Rows ``dac_time_constant`` and ``vtrim_deviation``.
+   * - R18
+     - Flatter pairs alone leave thd_mismatch failing.
+     - high
+     - Degeneration and a smaller mismatch current at DB together
+       (bleeders), instead of a larger mirror whose pole would cost the
+       phase margin.
+     - Row ``thd_mismatch``; ``make thd-mismatch``.
+   * - R19
+     - The offset budget omitted the tail term.
+     - medium
+     - Tails of 400 um2; a 30-sample regression puts the mirror at 2.5 to
+       3 mV, the tails at 1.1 mV a pair and the input devices at 0.6 to
+       0.9 mV a pair (sigma).
+     - Rows ``offset_untrimmed`` and ``offset_trimmed``.
+   * - R20
+     - Split tails raise the tail node at ss_cold.
+     - medium
+     - Tail saturation voltage 0.11 V at ss_cold.
+     - ``benches/function.sp`` prints every tail's source-drain voltage at
+       both ends.
+   * - R21
+     - A drawn 10 um finger couples 1.5 fF to its neighbour, about -48 dB
+       on the hold node before cancellation.
+     - medium
+     - Input fingers carry metal1 only at their ends, S1 and S3 are
+       mirrored; VIN couples 4.4 fF onto each hold node, matched within
+       0.3 %.
+     - Row ``feedthrough`` (extracted) and the core's row
+       ``hold_coupling``.
+
+3. Review of the amplifier repair
+=================================
+
+The repaired plan (split degenerated tails, bleeders, separate bias lines
+PB, PL and NB, charge-cancelling dummies) was given with the specification
+alone to a reviewer who had no part in it, who worked the cases below by
+hand and with single-device runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N1
+     - A late step changes the source-gate voltage of MB2 by 57 to 75 mV,
+       and its 1.07 pF gate capacitance kicks VTRIM by about 50 mV; with
+       the DAC at res high and cap high the estimate leaves 0.33 mV at the
+       read, over the settling limit.
+     - medium
+     - None in the circuit: the settle bench, which loads the corner's
+       resistor and capacitor skews, gives 0.13 to 0.14 mV of VTRIM
+       deviation and at most 0.135 mV of settling error at ss_cold. The
+       deviation still misses its own 0.05 mV budget.
+     - Rows ``settling`` and ``vtrim_deviation`` at every corner.
+   * - N2
+     - With cap low the loop bandwidth rises 17 % and the zero gives less
+       lead, so the 65.5 deg margin at fs_hot may fall under 60 deg.
+     - medium
+     - CC raised to 30 x 30 um and RZ lowered to about 1 kohm; 68 deg at
+       fs_hot on the extracted core.
+     - Rows ``phase_margin_track`` and ``phase_margin_hold``.
+   * - N3
+     - At ss_cold and VIN 0.65 V the tail source-drain voltage is about
+       0.13 V against 0.115 V of saturation voltage.
+     - low
+     - None: no row fails, and the pairs cancel the common loss to first
+       order.
+     - ``benches/function.sp`` prints every tail node; the crossing run.
+   * - N4
+     - The PMOS half of the switches never conducts, and the switch time
+       constant spread alone takes about -64 dBc at ss_hot with cap high.
+     - low
+     - None yet: the thd row meets -61.9 dBc there on the extracted core.
+       A wider NMOS switch is the remedy if it is needed.
+     - Row ``thd`` at ss_hot.

@@ -57,17 +57,103 @@ Eight mismatch samples at tt gave THD from -60.9 to -43.7 dBc, second
 harmonic dominant, against -63.1 dBc without mismatch. A mismatch current
 at DB (mirror or output stage) is a constant that the loop must cancel
 through the pairs, whose transconductance falls by about 30 % at 0.2 V
-differential, so the error it leaves is even in the signal. No fix is in
-place yet; the row ``thd_mismatch`` is pending.
+differential, so the error it leaves is even in the signal. The quadratic
+part of the closed-loop DC error in track, taken over 30 mismatch samples,
+predicts the worst sample within 1 dB (-44.3 dBc), so that DC sweep was used
+to size the repair. Three attempts follow.
+
+1.6.1 Degeneration alone
+~~~~~~~~~~~~~~~~~~~~~~~~
+Split tails with res_high_po degeneration (about 5.3 kohm, pairs at 100 uA
+a tail) brought the worst of 30 samples to -68.6 dBc, but the untrimmed
+offset rose to 8.9 mV sigma, because the mirror's mismatch current and the
+tail mismatch are now referred through a quarter of the transconductance.
+Lighter degeneration traded one for the other: 4.0 mV sigma left -50 dBc.
+
+1.6.2 Larger mirror and tails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A regression of the offset on each device pair's threshold difference, over
+30 samples, showed the mirror at 7.4 mV sigma of the 9.9 mV. A mirror of
+four times the area halves that term, but its gate capacitance moved the
+mirror pole near 60 MHz and the phase margin at ff_hot and fs_hot fell
+under 55 deg.
+
+1.6.3 Bleeders under the mirror
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Two long nfet_01v8 current sinks (W/L 192/8, gates on a quiet bias NB) now
+take 300 of the 400 uA on each of DA and DB, so the mirror runs at 100 uA
+and its mismatch current and output conductance fall with it, while the
+bleeders' own mismatch is small because they are strongly inverted and
+large. With tails of 400/1 at 200 uA and 1.9 kohm between the split sources,
+30 samples give 3.7 mV sigma of offset and a worst second harmonic of
+-71.6 dBc by the DC sweep. The bleed ratio stays at 75 %, because during a
+full-scale step one side of the mirror can fall to half its current, and
+a bleeder taking more than that would empty DA.
 
 1.7 Distortion and settling at the corners
 ------------------------------------------
-THD misses at ss_cold, ss_hot, ff_hot and fs_hot (worst -45.9 dBc at
-fs_hot), and settling misses at ss_cold, ss_hot and fs_hot after the steps
+THD missed at ss_cold, ss_hot, ff_hot and fs_hot (worst -45.9 dBc at
+fs_hot), and settling missed at ss_cold, ss_hot and fs_hot after the steps
 5 ns before the hold edge (worst 0.73 mV at ss_cold). At fs_hot and VIN
-0.25 V the conducting input devices sit at the edge of saturation (0.38 V
-across against a saturation voltage of 0.39 V), and the loop gain falls to
-43 dB. No fix is in place yet; both rows are pending.
+0.25 V the conducting input devices sit at the edge of saturation, and the
+loop gain fell to 43 dB. The causes and fixes are 1.8 to 1.12; the repaired
+schematic gives -61.9 dBc at fs_hot and 0.075 mV at ss_cold.
+
+1.8 Output source off its reference
+-----------------------------------
+The output source ML was at L 0.5 against a bias diode at L 1, so DB - DA
+moved from -2.5 mV (ss_cold) to +12 mV (fs_hot). ML now mirrors its own
+diode at the same length and density, and MO runs at the mirror's density,
+so DB - DA stays between -7 and +10 mV at every corner. The DC sweep shows
+about 20 uV of quadratic error per millivolt of DB - DA at fs_hot, so this
+balance matters more than the loop gain.
+
+1.9 Hold nodes 18 mV below the sample
+-------------------------------------
+S1 and S2 leave their channel charge on the hold nodes, which puts both
+about 18 mV below the sampled level. The difference cancels, but pair 1 then
+runs 18 mV lower than pair 2, and at fs_hot its device at VIN 0.25 V left
+saturation: the amplifier's quadratic error in hold was 608 uV against
+159 uV in a DC sweep. Half-size dummies MD1 and MD2 on TRK_B take the charge
+back, the hold nodes sit within 2 mV of the sample, and THD at fs_hot went
+from -53.4 to -60.6 dBc in that step.
+
+1.10 Slow PB after an output step
+---------------------------------
+With the output source on PB, a 0.4 V step on VOUT kicked PB by 3 to 4 mV
+through the gate-drain capacitance of ML, and PB, loaded by 12 pF of tail
+and source gates and fed by a 25 uA diode, recovered with a 35 ns time
+constant. The tail currents and VTRIM followed, and settling missed at
+every corner but ss_cold. ML now has its own diode PL, the PB diode carries
+50 uA and feeds only the tails.
+
+1.11 Nulling resistor too large
+-------------------------------
+Raising RZ to 4 to 5 kohm showed 66 to 71 deg of margin with 52 to 72 MHz of
+unity-gain frequency in the AC bench, but the settle bench then missed by
+1 to 4 mV at every corner: the zero fell below the unity-gain frequency and
+left a slow pole-zero doublet. RZ is now about 1.3 kohm with CC at 1.6 pF.
+The planted fault ``circuit_rz_long`` doubles RZ.
+
+1.12 Bias start-up through the bleeder gates
+--------------------------------------------
+With PB derived from the same NMOS diode as the bleeders, 3000 um2 of
+bleeder gate on that node held PB 10 mV away from its final value 400 ns
+after the supply ramp at ss_cold, and the first held sample was 0.78 mV off.
+PB now has its own small NMOS diode (MN1, MN2), and only the bleeders and
+PL hang on NB.
+
+1.13 VTRIM deviation at the read
+--------------------------------
+The late steps leave VTRIM 0.057 to 0.155 mV from its final value at the
+read (worst at ss_hot, extracted core), against a budget of 0.05 mV. A step
+moves the source of MB2, whose gate (272 um2, about 1 pF) couples charge
+onto VTRIM, and the DAC's 4.8 ns time constant has not removed it 45 ns
+later. The first circuit had half the input-device area and met the budget
+at tt only. The deviation is part of the settling error, which is met with
+margin (0.127 mV worst). A DAC with a larger filter capacitor and a lower
+output resistance, at the same time constant, is the remedy; it is not
+built yet, so the row ``vtrim_deviation`` stands in ``signoff/pending``.
 
 2. Benches
 ==========
@@ -88,3 +174,55 @@ for 1.4 us. A 0.5 ns step gives 5,900 points and the same figures to 0.01 mV.
 -----------------------------
 The trim command bench listed only nyash_core, and its netlist lacked the
 other blocks. Every leaf cell is now listed for that bench.
+
+2.4 Equal time stamps in wrdata
+-------------------------------
+A THD run at ff_hot failed in its post step with "time does not increase",
+because wrdata printed time with nine digits and two steps 10 fs apart came
+out equal. The THD, settle and feedthrough benches now set ``numdgt`` to 12.
+
+3. Layout
+=========
+
+Figures in this section come from ``signoff run signoff/nyash_core.toml``
+and ``signoff extract`` on the drawn core, capacitance only.
+
+3.1 Wires at twice their coordinates
+------------------------------------
+Magic's ``box values`` read lambda units under the default snap, so every
+painted wire landed at twice its position while the generated devices did
+not. The script sets ``snap internal`` before drawing.
+
+3.2 Design-rule slips
+---------------------
+Hold-node metal3 tracks 0.4 um from the capacitor plate broke capm.11 and
+capm.2b_a, and moved 1.5 um out. A 0.37 um via pad beside a 0.32 um wire left
+0.135 um gaps (met2.2), so joining wires are as wide as their pads. A via
+stack with a 0.38 um metal3 pad broke the minimum area and now gets 0.5 um.
+Tie rails that ended flush with their contacts broke met1.4 and met1.5.
+Unstrapped gate pads broke met1.6, as expected for generated devices.
+
+3.3 LVS: floating well and unshorted dummies
+--------------------------------------------
+MPT's own n-well had no tap, and the tie strap of each tail dummy stopped
+short of its source and drain bar, so the dummies showed as extra devices.
+The guard ring of MPT is tied to its source and the straps reach the bar.
+
+3.4 VOUT beside H1
+------------------
+The VOUT track ran beside the H1 track and coupled 4.25 fF onto H1 and almost
+nothing onto H2. A grounded track between them brings it to 0.02 fF.
+
+3.5 Unequal hold-node wiring
+----------------------------
+With mirrored routes H2 still carried 5.7 fF more than H1, from the coupling
+of S2 to VREF and the gate nets of S3, which unbalances the pedestal. A
+metal4 stub on H1 over the ground plane (2 by 16 um) evens the totals to
+0.04 fF (193.4 fF each). It must be tuned again after any change to the
+hold wiring.
+
+3.6 Tail supply drop on a drain strip
+-------------------------------------
+With 20 fingers in each tail half, the placement rule put the VDD drop on a
+drain strip, which would have shorted VDD to the tail node. The drop now
+picks its strip by finger parity.
