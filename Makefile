@@ -95,6 +95,11 @@ crossings: netlist layout
 	$(PYTHON) -m nyash.record --out doc/records/crossings.txt --log build/crossings.log \
 	    --values build/signoff/crossings/spec/values.csv \
 	    --command "make crossings (signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0)"
+	signoff sim benches/crossings_core.toml core_hold --corner $(CROSSINGS) \
+	    --out build/signoff/crossings_core | tee build/crossings_core.log
+	$(PYTHON) -m nyash.record --out doc/records/crossings_core.txt --log build/crossings_core.log \
+	    --values build/signoff/crossings_core/spec/values.csv \
+	    --command "make crossings (signoff sim benches/crossings_core.toml core_hold --corner $(CROSSINGS))"
 
 clean:
 	rm -rf build runs

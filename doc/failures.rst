@@ -86,7 +86,8 @@ and its mismatch current and output conductance fall with it, while the
 bleeders' own mismatch is small because they are strongly inverted and
 large. With tails of 400/1 at 200 uA and 1.9 kohm between the split sources,
 30 samples give 3.7 mV sigma of offset and a worst second harmonic of
--71.6 dBc by the DC sweep. The bleed ratio stays at 75 %, because during a
+-71.6 dBc by the DC sweep; the transient THD of 30 samples on the extracted
+core (``make thd-mismatch``) is -70.4 to -67.7 dBc. The bleed ratio stays at 75 %, because during a
 full-scale step one side of the mirror can fall to half its current, and
 a bleeder taking more than that would empty DA.
 

@@ -14,53 +14,75 @@ output offset is trimmed by a 6-bit voltage DAC set from pins.
        │       CH1                 │ + pair 1 (B)
        └──[S3, off]──┐             │
  VREF ─────[S2]──────┴── H2 ───────┤ - pair 1 (A)
-                    CH2            │         ┌── mirror ── 2nd stage ──┬── VOUT
- TRIM[5:0] ──[R-string DAC]── VTRIM ─────────┤ + pair 2 (B)  Miller CC  │   2 pF
- TRIM_LO, TRIM_HI                            │ - pair 2 (A) ◄───────────┘
- CLK ──[non-overlap driver]── TRK, TRK_B to S1 and S2; HOLD out
- IBIAS ──[bias]── PB to the tails and the output current source
+                    CH2            │         ┌── mirror + bleeders ── 2nd stage ──┬── VOUT
+ TRIM[5:0] ──[R-string DAC]── VTRIM ─────────┤ + pair 2 (B)        Miller CC, RZ  │   2 pF
+ TRIM_LO, TRIM_HI                            │ - pair 2 (A) ◄─────────────────────┘
+ CLK ──[non-overlap driver]── TRK, TRK_B to S1, S2 and the dummies; HOLD out
+ IBIAS ──[bias]── PB to the split tails, PL to the output source, NB to the bleeders
 ```
+
+Each pair has split tails with a res_high_po resistor between the two
+sources, which keeps its transconductance flat over the 0.2 V that it
+takes. Long NMOS bleeders carry three quarters of the pair current, so the
+mirror's mismatch current is small, and half-size dummies on TRK_B take back
+the switch charge so that both hold nodes sit at the sampled level. The
+sampling core (switches, capacitors, dummies, pairs, tails and resistors) is
+drawn in Magic in common centroid; every figure of the macro below is
+simulated with that core extracted (capacitance only, parallel fingers
+merged by `nyash/merge.py`) and the other blocks as schematics.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/nyash.toml` on the
-schematic netlists (no layout is drawn yet), at the five locked corners
-(tt; ss at 1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at 1.62 V, 105 C).
-Noise is an estimate from `.noise`, because ngspice has no periodic noise
-analysis. The table gives the typical figure, the worst over the corners
-and the limit; the mismatch THD row is the project's own.
+The figures below come from one `signoff run signoff/nyash.toml` (through
+`make signoff`) at the five locked corners (tt; ss at 1.62 V, 0 and 105 C;
+ff at 1.98 V, 105 C; fs at 1.62 V, 105 C), and the core's own row from
+`signoff run signoff/nyash_core.toml` on Magic's extraction. Noise is an
+estimate from `.noise`, because ngspice has no periodic noise analysis. The
+table gives the typical figure, the worst over the corners, the limit and the
+view: "core extracted" means the macro with the drawn core extracted and the
+other blocks as schematics (sign-off labels these rows "on the schematic",
+because some blocks are schematics). Rows marked own are the project's.
 
-| Row | tt | Worst (corner) | Limit | Status |
-|---|---|---|---|---|
-| Held error over the input range | 5.62 mV | 7.40 mV (ff_hot) | 15 mV | met |
-| Hold feedthrough, 5 MHz full scale | -135 dB | -119 dB (ff_hot) | -60 dB | met, schematic only |
-| Held-sample THD, 4.84 MHz | -63.1 dBc | -45.9 dBc (fs_hot) | -60 dBc | missed at four corners |
-| Held-sample THD with mismatch (8 samples) | -60.9 to -43.7 dBc | | -60 dBc | missed |
-| Settling 40 ns after hold | 0.19 mV | 0.73 mV (ss_cold) | 0.25 mV | missed at three corners |
-| Offset before trim, mean ± 3 sigma (30 samples) | -8.3 to 11.1 mV | | ±15 mV | met |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.77 mV worst | | 1.5 mV | met |
-| Phase margin, track / hold | 95.3 / 95.3 deg | 86.6 / 87.2 deg (fs_hot) | 60 deg | met |
-| Power | 1.71 mW | | 3.6 mW | met |
-| kT/C noise at 105 C (estimate) | 69.5 uV | 72.7 uV (ff_hot) | 100 uV | met |
-| Model agreement | | | 2 dB | model not built |
+| Row | tt | Worst (corner) | Limit | Status | View |
+|---|---|---|---|---|---|
+| Held error over the input range | 2.95 mV | 3.19 mV (ff_hot) | 15 mV | met | core extracted |
+| Hold feedthrough, 5 MHz full scale | -92.5 dB | -90.0 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Held-sample THD, 4.84 MHz | -69.9 dBc | -61.8 dBc (ss_hot) | -60 dBc | met | core extracted |
+| Held-sample THD, 8 mismatch samples (own) | -70.3 to -68.0 dBc |  | -60 dBc | met | core extracted |
+| Settling 40 ns after hold | 0.035 mV | 0.127 mV (ss_cold) | 0.25 mV | met | core extracted |
+| Offset before trim, mean ± 3 sigma (30 samples) | -6.6 to 10.2 mV |  | ±15 mV | met | core extracted |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.74 mV worst |  | 1.5 mV | met | core extracted |
+| Phase margin, track / hold | 81.8 / 82.2 deg | 68.3 (fs_hot) / 70.4 deg (ff_hot) | 60 deg | met | core extracted |
+| Power | 2.88 mW |  | 3.6 mW | met | core extracted |
+| kT/C noise at 105 C (estimate from .noise) | 81.6 uV | 86.1 uV (fs_hot) | 100 uV | met | core extracted |
+| VTRIM deviation at the read (own) | 0.057 mV | 0.155 mV (ss_hot) | 0.05 mV | missed | core extracted |
+| Core hold coupling, H1 - H2 (own, core alone) | -92.3 dB | -90.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
+| Model agreement |  |  | 2 dB | model not built | model |
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI
-prints that list. The schematic feedthrough is far below the limit because
-S1 and S3 are exact copies in the netlist; the specification judges
-feedthrough on the extracted core, which is not drawn yet.
+prints that list. The core passes DRC with zero errors and matches its
+schematic in LVS; VIN couples 4.41 fF onto H1 and 4.42 fF onto H2 in the
+extraction. Runs outside CI are recorded in `doc/records/` with the command
+that made them. The 30-sample mismatch THD (`make thd-mismatch`, core
+extracted) gives -70.4 to -67.7 dBc. Each block's shortest benches at the
+crossings of the specification's ranges (`make crossings`: ss at 1.62 V and
+0 C with res and cap low, ff at 1.62 V and 105 C with res and cap high, sf at
+1.62 V and 105 C, fs at 1.98 V and 0 C) meet every row there but
+`vtrim_deviation` (worst THD -63.5 dBc, settling 0.077 mV, phase margin
+72 deg, core coupling -90.3 dB).
 
 ## 2. Getting started
 
-The machine needs `ngspice`, `xschem`, the sky130A PDK under `$PDK_ROOT`
-and the sign-off command `signoff`, which judges every figure. Only the last
-line `SIGNOFF PASS` of a `signoff run` means signed off; `SIGNOFF OPEN`
-means that every failure is on the pending list. Two commands do all the
-set-up and work on a fresh machine:
+The machine needs `ngspice`, `xschem`, `magic`, `klayout`, the sky130A PDK
+under `$PDK_ROOT` and the sign-off command `signoff`, which judges every
+figure. Only the last line `SIGNOFF PASS` of a `signoff run` means signed
+off; `SIGNOFF OPEN` means that every failure is on the pending list. Two
+commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
 | `make setup function` | installs the Python packages, netlists the cells and runs the function bench at tt |
-| `make setup check` | the same set-up, the unit tests, then `signoff run` on every configuration in `signoff/` |
+| `make setup check` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make trim` runs the production trim on the typical netlist as the tester
 would and records the chosen code in `runs/trim.txt`. `.ci/run` installs the
@@ -72,11 +94,12 @@ Debian packages that the Makefile uses and calls `make setup check`.
 |---|---|
 | `xschem/` | leaf cells: nyash_core, nyash_amp, nyash_bias, nyash_driver, nyash_trimdac |
 | `spice/nyash_th.spice` | the macro's top level |
+| `layout/nyash_core.tcl` | the core's Magic script (`make layout` builds it into `build/`) |
 | `benches/` | ngspice decks, one per bench, and the shared sources |
-| `nyash/` | measurement code, sign-off post steps and the production trim tester |
+| `nyash/` | measurement code, sign-off post steps, the production trim tester, the finger merge of the extraction and the record writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code |
-| `doc/` | plan review table and design failures |
+| `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
+| `doc/` | plan review table, design failures, records of long runs and the layout plot |
 
 ## 4. Timing and CPU
 
