@@ -227,3 +227,15 @@ hold wiring.
 With 20 fingers in each tail half, the placement rule put the VDD drop on a
 drain strip, which would have shorted VDD to the tail node. The drop now
 picks its strip by finger parity.
+
+2.5 Extracted transients four times slower
+------------------------------------------
+Magic extracts every finger of the core as its own transistor (288 devices
+against 24 in the schematic), and a THD run took over 12 minutes at each
+corner, which would have put CI past its time. The macro's configuration now
+simulates the same extraction with parallel fingers merged by
+``nyash/merge.py`` (widths, junction areas and perimeters added, finger
+count kept, every parasitic capacitor kept, shorted dummies dropped), which
+brings a THD run to about 4 minutes. The kit's mismatch scales with the total
+width, so a merged device draws the same spread as its fingers together. The
+core's own configuration keeps Magic's netlist.

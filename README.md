@@ -103,7 +103,9 @@ Debian packages that the Makefile uses and calls `make setup check`.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone, with an empty HOME, took 12 min 51 s of wall
-time and 96 CPU minutes on 8 cores. The trim bench costs about 110 s a
-sample and a THD run about 160 s; sign-off spreads the samples of the two
-mismatch rows over the cores.
+`.ci/run` in a fresh clone of commit 88bb686, with an empty HOME and nothing
+beside the clone, took 16 min 58 s of wall time and 119 CPU minutes on 8
+cores, and ended `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the
+core. With the core extracted and its fingers merged, a THD run costs about
+4 minutes and the whole 30-sample mismatch THD 14 minutes on 8 cores;
+sign-off spreads the samples of the mismatch rows over the cores.
