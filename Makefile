@@ -79,27 +79,23 @@ trim: netlist
 
 # ---------------------------------------------------------------- records
 # Longer runs than CI allows. Each writes its committed record, misses too.
-thd-mismatch: netlist layout
-	signoff sim signoff/nyash.toml thd --corner tt --samples 30 --out build/signoff/thd_mismatch \
-	    | tee build/thd_mismatch.log
-	$(PYTHON) -m nyash.record --out doc/records/thd_mismatch.txt --log build/thd_mismatch.log \
-	    --values build/signoff/thd_mismatch/spec/values.csv \
-	    --command "make thd-mismatch (signoff sim signoff/nyash.toml thd --corner tt --samples 30)"
+# record: name, configuration, benches and sim options
+define record
+	signoff sim $(2) $(3) $(4) --out build/signoff/$(1) | tee build/$(1).log
+	$(PYTHON) -m nyash.record --out doc/records/$(1).txt --log build/$(1).log \
+	    --values build/signoff/$(1)/spec/values.csv \
+	    --command "make $(5) (signoff sim $(2) $(3) $(4))"
+endef
 
 CROSSINGS := ss_cold_lo,ff_hot_hi,sf_hot,fs_cold
 CROSSING_BENCHES := driver trimdac pm function settle thd
 
+thd-mismatch: netlist layout
+	$(call record,thd_mismatch,signoff/nyash.toml,thd,--corner tt --samples 30,thd-mismatch)
+
 crossings: netlist layout
-	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
-	    --out build/signoff/crossings | tee build/crossings.log
-	$(PYTHON) -m nyash.record --out doc/records/crossings.txt --log build/crossings.log \
-	    --values build/signoff/crossings/spec/values.csv \
-	    --command "make crossings (signoff sim benches/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0)"
-	signoff sim benches/crossings_core.toml core_hold --corner $(CROSSINGS) \
-	    --out build/signoff/crossings_core | tee build/crossings_core.log
-	$(PYTHON) -m nyash.record --out doc/records/crossings_core.txt --log build/crossings_core.log \
-	    --values build/signoff/crossings_core/spec/values.csv \
-	    --command "make crossings (signoff sim benches/crossings_core.toml core_hold --corner $(CROSSINGS))"
+	$(call record,crossings,benches/crossings.toml,$(CROSSING_BENCHES),--corner $(CROSSINGS) --samples 0,crossings)
+	$(call record,crossings_core,benches/crossings_core.toml,core_hold,--corner $(CROSSINGS),crossings)
 
 clean:
 	rm -rf build runs

@@ -11,6 +11,7 @@ from pathlib import Path
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_\w+$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+REVERSED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
          "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -81,19 +82,20 @@ def merge(text):
         else:
             out.append(line)
             continue
-        group = groups.setdefault(key, {"nodes": nodes, "name": name, "count": 0,
-                                        "parameters": OrderedDict(), "at": len(out)})
+        if key not in groups:
+            groups[key] = {"nodes": nodes, "name": name, "count": 0,
+                           "parameters": OrderedDict(), "at": len(out)}
+            out.append(None)
+        group = groups[key]
         group["count"] += int(parameters.pop("m", 1)) * int(parameters.pop("nf", 1))
         swapped = key[0] == "mos" and nodes[0] != group["nodes"][0]
         for key_name, value in parameters.items():
             if key[0] == "mos" and key_name in SUMMED:
                 if swapped:
-                    key_name = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(key_name, key_name)
+                    key_name = REVERSED.get(key_name, key_name)
                 group["parameters"][key_name] = group["parameters"].get(key_name, 0) + value
             else:
                 group["parameters"].setdefault(key_name, value)
-        if group["at"] == len(out):
-            out.append(None)
 
     for index, (key, group) in enumerate(groups.items()):
         parameters = " ".join(f"{name}={_format(value)}" for name, value in group["parameters"].items())
