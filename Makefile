@@ -8,7 +8,7 @@ PYTHON   ?= python3
 CELLS    := nyash_core nyash_amp nyash_bias nyash_driver nyash_trimdac
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlist test signoff check function trim thd-mismatch crossings clean
+.PHONY: all setup netlist test signoff check function trim thd-mismatch crossings model-records vtrim-attempts plots clean
 
 all: netlist layout
 
@@ -96,6 +96,50 @@ thd-mismatch: netlist layout
 crossings: netlist layout
 	$(call record,crossings,benches/crossings.toml,$(CROSSING_BENCHES),--corner $(CROSSINGS) --samples 0,crossings)
 	$(call record,crossings_core,benches/crossings_core.toml,core_hold,--corner $(CROSSINGS),crossings)
+
+# Attempts at the VTRIM deviation: the design as built, then the trim DAC
+# with every string segment four times wider and with twice the filter
+# capacitor. Each variant netlist is made from the built one and must differ.
+VTRIM_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
+
+build/attempts/nyash_trimdac_string_quarter.spice: build/nyash_trimdac.spice
+	@mkdir -p build/attempts
+	sed 's/ mult=2 m=2$$/ mult=8 m=8/' $< > $@
+	@test $$(grep -c ' mult=8 m=8$$' $@) -eq 64 || { echo "error: $@ has not 64 wider segments"; rm -f $@; exit 1; }
+
+build/attempts/nyash_trimdac_filter_double.spice: build/nyash_trimdac.spice
+	@mkdir -p build/attempts
+	sed 's/cap_mim_m3_1 W=22 L=22 /cap_mim_m3_1 W=31 L=31 /' $< > $@
+	@grep -q 'cap_mim_m3_1 W=31 L=31 ' $@ || { echo "error: $@ has no larger filter"; rm -f $@; exit 1; }
+
+vtrim-attempts: netlist layout build/attempts/nyash_trimdac_string_quarter.spice \
+                build/attempts/nyash_trimdac_filter_double.spice
+	$(call record,vtrim_attempt_tau,signoff/nyash.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
+	$(call record,vtrim_attempt_string,benches/attempts/dac_string_quarter.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
+	$(call record,vtrim_attempt_filter,benches/attempts/dac_filter_double.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
+
+# Model records: the model bench at every corner, with transistor feedthrough
+# beside the model's from 1 to 20 MHz, then SNDR and THD sweeps of the model
+# at tt and at the corner of least SNDR.
+MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
+
+model-records: netlist layout
+	signoff sim benches/records.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 \
+	    --out build/signoff/model_records > build/model_records.log 2>&1; \
+	    status=$$?; cat build/model_records.log; exit $$status
+	$(PYTHON) -m nyash.sweep --runs build/signoff/model_records/spec/model_sweep --out doc/records \
+	    --command "make model-records (signoff sim benches/records.toml model_sweep --corner $(MODEL_CORNERS) --samples 0)"
+
+# ---------------------------------------------------------------- datasheet
+# The curves come from the last `make signoff` and `make model-records`,
+# and the offset against trim code from its own run here.
+TRIM_CODES := 0,8,16,24,32,40,48,56,63
+
+plots: netlist layout
+	signoff sim signoff/nyash.toml offset --corner tt --samples 0 --at trim_code=$(TRIM_CODES) \
+	    --out build/signoff/trim_curve
+	$(PYTHON) doc/datasheet_plots.py
+	$(PYTHON) doc/nyash_core_layout.py
 
 clean:
 	rm -rf build runs

@@ -12,9 +12,10 @@
 * one track phase at mid-scale, then a long hold while VIN swings
 .param t_clk  = 600n
 .param t_sine = 750n
+.param f_in   = 5meg
 vclk_s   clk_s    0        pwl(0 0 {t_clk} 0 {t_clk+200p} {vdd} {t_clk+50n} {vdd} {t_clk+50.2n} 0)
 rclk     clk_s    clk      100
-vin_s    vin_s    0        sin(0.45 0.2 5meg {t_sine} 0 0)
+vin_s    vin_s    0        sin(0.45 0.2 {f_in} {t_sine} 0 0)
 rin      vin_s    vin      100
 
 .tran 0.5n 2.95u

@@ -186,7 +186,9 @@ sign-off benches with the extracted core.
      - The core is drawn with S1 and S3 mirrored; feedthrough is judged on
        its extraction.
      - Row ``feedthrough`` on the extracted core; the core's own row
-       ``hold_coupling``; planted fault ``layout_s1_contacts``.
+       ``hold_coupling``; planted fault ``layout_s1_contacts``; the model
+       bench, whose coupling comes from the extraction, against the same
+       transistors (row ``model_agreement``).
    * - R16
      - A loop of 30 MHz at 65 deg is still 0.8 mV off 45 ns after a late
        step.
@@ -197,9 +199,12 @@ sign-off benches with the extracted core.
      - The VTRIM kick of the late step survives to the read.
      - high
      - DAC time constant at most 6 ns. The deviation at the read is still
-       0.06 to 0.14 mV against the 0.05 mV budget, because the input
-       devices are twice as large and couple more charge.
-     - Rows ``dac_time_constant`` and ``vtrim_deviation``.
+       0.06 to 0.16 mV against the 0.05 mV budget. Two more attempts
+       (``doc/failures.rst`` 1.13.1 and 1.13.2) showed that VTRIM takes
+       back part of the output's settling tail, so the budget is out of
+       reach without losing the settling row.
+     - Rows ``settling`` and ``dac_time_constant``; row
+       ``vtrim_deviation``, pending and out of reach.
    * - R18
      - Flatter pairs alone leave thd_mismatch failing.
      - high
@@ -279,3 +284,37 @@ hand and with single-device runs.
      - None yet: the thd row meets -61.9 dBc there on the extracted core.
        A wider NMOS switch is the remedy if it is needed.
      - Row ``thd`` at ss_hot.
+
+4. Findings of the model
+========================
+
+The Python model was built after the core was drawn. Its bench worked the
+cases below on the macro with the extracted core, and no block or budget of
+the plan was changed, so no further review was held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - M1
+     - The output noise in hold is 400 to 446 uV rms over the corners
+       (estimate from .noise) against the plan's 80 uV for the amplifier
+       and 60 uV for the DAC, so the model's SNDR at a near-Nyquist full
+       scale is 49.8 to 50.7 dB against the 58 dB stretch goal. The
+       bleeders, the mirror and MO lead.
+     - low (stretch)
+     - None in this release; recorded in ``doc/failures.rst`` 4.5.
+     - Stretch row ``model_sndr``; ``make model-records``.
+   * - M2
+     - A replica switch at half the width of S1 leaves -61 to -62 dB of
+       hold feedthrough, which the -60 dB limit lets through.
+     - medium
+     - Own rows at the plan's -80 dB cancellation target, on the
+       transistors and on the model.
+     - Rows ``feedthrough_target`` and ``model_feedthrough``; planted
+       fault ``circuit_s3_narrow``.

@@ -6,9 +6,11 @@
 Nyash design failures
 ==============================
 
-Every figure here comes from a simulation of the schematic netlists, at tt
-unless a corner is named: the sign-off benches run by ``signoff sim`` or
-``signoff run``, or copies of the same decks with one block changed.
+Every figure here comes from a sign-off bench run by ``signoff sim`` or
+``signoff run``, or a copy of the same deck with one block changed, at tt
+unless a corner is named. Sections 1 and 2 were run on the schematic
+netlists except where a note names the extracted core, and sections 3 and 4
+on the macro with the extracted core.
 
 1. Circuit
 ==========
@@ -149,12 +151,37 @@ PL hang on NB.
 The late steps leave VTRIM 0.057 to 0.155 mV from its final value at the
 read (worst at ss_hot, extracted core), against a budget of 0.05 mV. A step
 moves the source of MB2, whose gate (272 um2, about 1 pF) couples charge
-onto VTRIM, and the DAC's 4.8 ns time constant has not removed it 45 ns
-later. The first circuit had half the input-device area and met the budget
-at tt only. The deviation is part of the settling error, which is met with
-margin (0.127 mV worst). A DAC with a larger filter capacitor and a lower
-output resistance, at the same time constant, is the remedy; it is not
-built yet, so the row ``vtrim_deviation`` stands in ``signoff/pending``.
+onto VTRIM, and the DAC (about 1.6 kohm, mostly the tap resistance of the
+string) passes it back slowly. Tightening the DAC time constant to 6 ns was
+the first attempt, and the design as built is its record
+(``doc/records/vtrim_attempt_tau.txt``); the first circuit, with half the
+input-device area, met the budget at tt only. Two more attempts follow.
+``make vtrim-attempts`` runs all three with the settle and trimdac benches
+at the five corners on the extracted core.
+
+1.13.1 String at a quarter of its resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each string segment at four times its width (mult 8) cut the DAC time
+constant to 1.5 ns at tt and the VTRIM deviation to 0.023 to 0.058 mV. The
+output settling error rose from 0.035 to 0.093 mV at tt and to 0.255 mV at
+ss_cold, which misses the 0.25 mV limit, and the reference current of 26 to
+29 uA through the 100 ohm pins narrowed the span to -17.4 and +16.9 mV
+(``doc/records/vtrim_attempt_string.txt``).
+
+1.13.2 Twice the filter capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A 31 x 31 um filter capacitor with the original string raised the deviation
+to 0.066 to 0.275 mV, the settling error to 0.239 mV at ss_hot and the DAC
+time constant to 7.0 ns (``doc/records/vtrim_attempt_filter.txt``).
+
+The three attempts show that the VTRIM motion is part of the loop's own
+settling. VTRIM moves with the source of MB2 and takes back part of the
+output's settling tail, so a stiffer or slower VTRIM makes the output
+worse. The budget of R17, which treats the deviation as an error added to
+the output, cannot be met without losing the settling row, and the design
+keeps its original DAC (best figure 0.155 mV at ss_hot). The row
+``vtrim_deviation`` stays in ``signoff/pending``, marked out of reach with
+these three records.
 
 2. Benches
 ==========
@@ -181,6 +208,18 @@ other blocks. Every leaf cell is now listed for that bench.
 A THD run at ff_hot failed in its post step with "time does not increase",
 because wrdata printed time with nine digits and two steps 10 fs apart came
 out equal. The THD, settle and feedthrough benches now set ``numdgt`` to 12.
+
+2.5 Extracted transients four times slower
+------------------------------------------
+Magic extracts every finger of the core as its own transistor (288 devices
+against 24 in the schematic), and a THD run took over 12 minutes at each
+corner, which would have put CI past its time. The macro's configuration now
+simulates the same extraction with parallel fingers merged by
+``nyash/merge.py`` (widths, junction areas and perimeters added, finger
+count kept, every parasitic capacitor kept, shorted dummies dropped), which
+brings a THD run to about 4 minutes. The kit's mismatch scales with the total
+width, so a merged device draws the same spread as its fingers together. The
+core's own configuration keeps Magic's netlist.
 
 3. Layout
 =========
@@ -228,14 +267,52 @@ With 20 fingers in each tail half, the placement rule put the VDD drop on a
 drain strip, which would have shorted VDD to the tail node. The drop now
 picks its strip by finger parity.
 
-2.5 Extracted transients four times slower
-------------------------------------------
-Magic extracts every finger of the core as its own transistor (288 devices
-against 24 in the schematic), and a THD run took over 12 minutes at each
-corner, which would have put CI past its time. The macro's configuration now
-simulates the same extraction with parallel fingers merged by
-``nyash/merge.py`` (widths, junction areas and perimeters added, finger
-count kept, every parasitic capacitor kept, shorted dummies dropped), which
-brings a THD run to about 4 minutes. The kit's mismatch scales with the total
-width, so a merged device draws the same spread as its fingers together. The
-core's own configuration keeps Magic's netlist.
+4. Model
+========
+
+4.1 .ac shows the wrong feedthrough
+-----------------------------------
+A first model bench read the VIN coupling onto the hold nodes from an .ac
+run in hold. It gave VIN onto H2 3 % above VIN onto H1 and -83.5 dB at the
+output, where a transient with the same circuit and bias gave H2 1.2 % below
+H1 and -92.4 dB at 0.02 and 0.2 V amplitude alike. ngspice's small-signal
+capacitances of the off switches do not match the charge that the transient
+integrates. The .ac results for the hold-node capacitance and the amplifier
+gains agree with transient probes within 0.1 %, so the model takes only
+those from .ac and reads the VIN coupling from the extracted netlist.
+
+4.2 Hold nodes at their leakage balance
+---------------------------------------
+At the hold operating point nothing but leakage sets H1 and H2, and H2 sat
+at 0.58 V with VOUT at 0.31 V, which moved the amplifier off its operating
+point. The hold bench ties each hold node to mid-scale through 100 Mohm,
+far above its 20 kohm at 5 MHz, and reads the leakage from that current.
+
+4.3 Common-mode gain lost in the differential
+---------------------------------------------
+A common-mode gain solved from two current probes into H1 and H2 in hold
+came out 0.1 % of the probe response and was dominated by fitting error
+(real part +1.4e-3 against -0.2e-3). The track bench now drives VIN and
+VREF together, so the common mode is measured alone, and the model then
+agrees with the transistors within 0.6 dB at every corner.
+
+4.4 A half-width replica passes the feedthrough limit
+-----------------------------------------------------
+The planted slip of S3 at half the width of S1 raises the hold feedthrough
+to -61.0 to -62.2 dB on the extracted core, inside the -60 dB limit, so it
+would go unnoticed by that row. The own rows feedthrough_target and
+model_feedthrough hold the transistors and the model to the -80 dB
+cancellation target of the plan, and both catch the slip.
+
+4.5 Model SNDR short of the stretch goal
+----------------------------------------
+The model's SNDR at a near-Nyquist full-scale input is 49.8 to 50.7 dB over
+the corners against the 58 dB stretch goal, with THD at -61.7 to -70.7 dBc.
+The output noise in hold, an estimate from .noise integrated from 100 kHz to
+10 GHz, is 400 to 446 uV rms against the plan's 80 uV for the amplifier and
+60 uV for the trim DAC. It is about 32 nV per root hertz, flat to 100 MHz.
+The bleeders MBA and MBB (166 and 146 uV), the mirror (140 and 123 uV) and
+MO (123 uV) lead, because their drain currents are referred to the input
+through the degenerated pairs. No repair was tried here. Lower-noise
+bleeders (longer, at a larger overdrive) and a narrower noise bandwidth are
+the first levers, and both move the loop gain and settling.

@@ -4,18 +4,15 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
-from nyash import trim
+from nyash import ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
 LEAVES = ["nyash_core", "nyash_amp", "nyash_bias", "nyash_driver", "nyash_trimdac"]
 CODE_LINE = ".param trim_code    = 32"
-SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
 
 # supply and temperature corners of the specification's trimmed-offset row
 EXTREMES = [(1.62, 0), (1.62, 105), (1.98, 0), (1.98, 105)]
@@ -29,53 +26,25 @@ class TesterError(Exception):
 
 # ---------------------------------------------------------------- deck
 
-def bench_body():
-    """The offset bench without its title line, with absolute includes."""
-    lines = BENCH.read_text().splitlines()
-    if lines.count(CODE_LINE) != 1:
-        raise TesterError(f"{BENCH}: expected one line '{CODE_LINE}'")
-    body = []
-    for line in lines[1:]:
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match:
-            line = f".include {ROOT / match.group(1)}"
-        body.append(line)
-    return body
-
-
 def deck(header, netlist, code, vdd, temp):
-    body = bench_body()
-    body[body.index(CODE_LINE)] = f".param trim_code = {code}"
-    return "\n".join(["* Nyash offset trim step", f".include {header}", f".temp {temp}",
-                      f".param vdd={vdd}", f".include {netlist}", *body, ""])
+    try:
+        body = ngspice.bench_body(BENCH, {CODE_LINE: f".param trim_code = {code}"})
+    except ngspice.NgspiceError as error:
+        raise TesterError(str(error)) from None
+    return ngspice.deck("Nyash offset trim step", header, netlist, body, temp=temp, vdd=vdd)
 
 
 # ---------------------------------------------------------------- ngspice
 
-def figures(text):
-    found = {}
-    for match in re.finditer(r"^(\w+)\s+=\s+(\S+)\s*$", text, re.M):
-        try:
-            found[match.group(1)] = float(match.group(2))
-        except ValueError:
-            pass
-    return found
+figures = ngspice.figures
 
 
 def simulate(folder, name, text):
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / f"{name}.sp").write_text(text)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                         text=True, stdin=subprocess.DEVNULL)
-    log = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(log)
-    if run.returncode != 0 or re.search(r"^\s*Error", log, re.M):
-        raise TesterError(f"ngspice failed in {folder / name}.sp, see {name}.log")
-    found = figures(run.stdout)
-    for key in ("offset_mv", "h1_h2_mv"):
-        if key not in found:
-            raise TesterError(f"{folder / name}.log has no {key}")
+    try:
+        found = ngspice.figures(ngspice.run(folder, name, text))
+        ngspice.require(found, ("offset_mv", "h1_h2_mv"), f"{Path(folder) / name}.log")
+    except ngspice.NgspiceError as error:
+        raise TesterError(str(error)) from None
     return found
 
 

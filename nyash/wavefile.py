@@ -7,12 +7,13 @@ from pathlib import Path
 import numpy as np
 
 
-def read_wrdata(path, names):
-    """Return `time` and each named vector of a wrdata file as numpy arrays.
+def read_wrdata(path, names, scale="time"):
+    """Return the scale and each named vector of a wrdata file as numpy arrays.
 
-    The deck must set wr_singlescale and wr_vecnames before wrdata. A node
-    voltage can be asked for as `out` or `v(out)`, whichever the deck wrote.
-    The arrays are keyed by the names as given.
+    The deck must set wr_singlescale and wr_vecnames before wrdata. The scale
+    is time for a transient, frequency for .ac and v-sweep for .dc, and must
+    increase. A node voltage can be asked for as `out` or `v(out)`, whichever
+    the deck wrote. The arrays are keyed by the names as given.
     """
     path = Path(path)
     if not path.is_file():
@@ -23,8 +24,8 @@ def read_wrdata(path, names):
     if not lines or not lines[0].split():
         raise ValueError(f"{path}: empty file, no vector names")
     header = [name.lower() for name in lines[0].split()]
-    if header[0] != "time":
-        raise ValueError(f"{path}: first vector is {header[0]!r}, not time")
+    if header[0] != scale:
+        raise ValueError(f"{path}: first vector is {header[0]!r}, not {scale}")
     if len(set(header)) != len(header):
         raise ValueError(f"{path}: repeated vector names {header} "
                          f"(written without wr_singlescale?)")
@@ -54,13 +55,12 @@ def read_wrdata(path, names):
         row, column = np.argwhere(bad)[0]
         raise ValueError(f"{path}: line {row + 2} holds {table[row, column]} "
                          f"for {header[column]}")
-    time = table[:, 0]
-    steps = np.diff(time)
+    steps = np.diff(table[:, 0])
     if (steps <= 0).any():
         row = int(np.flatnonzero(steps <= 0)[0]) + 3
-        raise ValueError(f"{path}: time does not increase at line {row}")
+        raise ValueError(f"{path}: {scale} does not increase at line {row}")
 
-    data = {"time": time}
+    data = {scale: table[:, 0]}
     for name, column in columns.items():
         data[name] = table[:, column]
     return data

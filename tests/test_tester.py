@@ -6,7 +6,7 @@ import subprocess
 
 import pytest
 
-from nyash import tester
+from nyash import ngspice, tester
 
 
 # ---------------------------------------------------------------- deck
@@ -50,7 +50,7 @@ def test_figures_skip_garbled_values():
 
 def fake_ngspice(monkeypatch, stdout, stderr="", returncode=0):
     run = subprocess.CompletedProcess([], returncode, stdout, stderr)
-    monkeypatch.setattr(tester.subprocess, "run", lambda *args, **kwargs: run)
+    monkeypatch.setattr(ngspice.subprocess, "run", lambda *args, **kwargs: run)
 
 
 def test_missing_figure_fails(tmp_path, monkeypatch):

@@ -66,3 +66,18 @@ def test_garbled_file(tmp_path, text, message):
 def test_missing_column():
     with pytest.raises(ValueError, match="no vector 'hold'"):
         read_wrdata(CASES / "clock_hold.dat", ["clk", "hold"])
+
+
+# ---------------------------------------------------------------- other scales
+
+def test_frequency_scale(tmp_path):
+    path = write(tmp_path / "ac.dat", " frequency out_re out_im\n 1e6 1.0 -0.1\n 2e6 0.9 -0.2\n")
+    data = read_wrdata(path, ["out_im"], "frequency")
+    assert list(data["frequency"]) == [1e6, 2e6]
+    assert list(data["out_im"]) == [-0.1, -0.2]
+
+
+def test_wrong_scale_fails(tmp_path):
+    path = write(tmp_path / "dc.dat", " v-sweep vout\n 0.25 0.25\n 0.3 0.3\n")
+    with pytest.raises(ValueError, match="not time"):
+        read_wrdata(path, ["vout"])

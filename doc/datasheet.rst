@@ -1,0 +1,600 @@
+.. ---------------------------------------------------------------------------
+.. datasheet.rst : Nyash track-and-hold macro datasheet
+.. ---------------------------------------------------------------------------
+
+==============================================
+Nyash track-and-hold macro, SKY130, 1.8 V
+==============================================
+
+1. Description
+==============
+
+Nyash is a track-and-hold hard macro for the front end of a 10-bit, 10 MS/s
+converter. It samples a single-ended input of 0.25 to 0.65 V and holds it
+on a 2 pF load. A transmission-gate switch S1 charges the hold capacitor
+CH1 in track. An equal capacitor CH2 is reset to the mid-scale reference
+VREF through a matched switch S2, and an always-off replica switch S3 from
+VIN couples the same hold-mode feedthrough onto CH2. A
+differential-difference amplifier forms VOUT = VTRIM + V(H1) - V(H2), so
+feedthrough, droop and the mid-scale pedestal are common to both hold
+nodes and cancel. The output offset is trimmed by a 6-bit resistor-string
+DAC that sets VTRIM from pins, in the voltage domain, so the correction does
+not depend on the amplifier's transconductance.
+
+.. code-block:: text
+
+    VIN ──┬──[S1]──┬── H1 ───────────┐
+          │       CH1                 │ + pair 1
+          └──[S3, off]──┐             │
+    VREF ─────[S2]──────┴── H2 ───────┤ - pair 1
+                       CH2            │        ┌── mirror, bleeders ── 2nd stage ──┬── VOUT
+    TRIM[5:0] ──[R-string DAC]── VTRIM ────────┤ + pair 2                         │   2 pF
+    TRIM_LO, TRIM_HI                           │ - pair 2 ◄─────────────────────────┘
+    CLK ──[non-overlap driver]── TRK, TRK_B, HOLD
+    IBIAS ──[bias]── PB, PL, NB
+
+The two input pairs (pfet_01v8_lvt, 160/1.7 um) have split tails with a
+res_high_po resistor between their sources, which keeps their
+transconductance flat over the 0.2 V that they take. Long NMOS bleeders
+carry three quarters of the pair current, so the mirror's mismatch current
+is small. The second stage is an NMOS common-source device with Miller
+compensation and a nulling resistor. The sampling core (switches,
+capacitors, charge-cancelling dummies, pairs, tails and degeneration) is
+drawn in common centroid.
+
+2. Pins
+=======
+
+The macro has the following pins. VIN and VREF must see equal source
+impedances, because S1 and S2 split their channel charge according to
+them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 22 50
+
+   * - Pin
+     - Type
+     - Range
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+     - supply
+   * - VSS
+     - ground
+     - 0 V
+     - ground and substrate
+   * - VIN
+     - analog in
+     - 0.25 to 0.65 V
+     - signal input, 100 ohm source
+   * - VREF
+     - analog in
+     - 0.45 V
+     - mid-scale reset level of CH2, 100 ohm source
+   * - TRIM_LO, TRIM_HI
+     - analog in
+     - 0.43 V, 0.47 V
+     - ends of the trim string, 100 ohm source each
+   * - IBIAS
+     - analog in
+     - 10 uA out of the pin
+     - bias reference
+   * - CLK
+     - digital in
+     - 0 / VDD
+     - high tracks, the falling edge samples
+   * - TRIM5 to TRIM0
+     - digital in
+     - 0 / VDD, static
+     - trim code, 32 is mid-scale
+   * - VOUT
+     - analog out
+     - 0.23 to 0.67 V
+     - held output, 2 pF load
+   * - HOLD
+     - digital out
+     - 0 / VDD
+     - high while the sample is held
+
+3. Operating conditions
+=======================
+
+Every figure of section 4 holds over the conditions below. The corners of
+sign-off combine them as listed in section 4.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Condition
+     - Range
+     - Note
+   * - Supply VDD
+     - 1.62 to 1.98 V
+     -
+   * - Temperature
+     - 0 to 105 C
+     -
+   * - Sample rate
+     - 10 MS/s
+     - 50 % duty cycle
+   * - Output load
+     - 2 pF
+     -
+   * - Input source impedance
+     - 100 ohm
+     - equal on VIN, VREF, TRIM_LO and TRIM_HI
+   * - Clock edges
+     - 200 ps
+     - through 100 ohm
+
+4. Electrical characteristics
+=============================
+
+4.1 Runs and views
+------------------
+
+Each figure below names the run that made it and its view. "Extracted"
+is the macro with the drawn core extracted by Magic (capacitance only,
+parallel fingers merged) and the other blocks as schematics. "Model" is
+the Python model of section 7, whose parameters come from block runs on the
+same extracted macro at the same corner. The runs are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Run
+     - Command
+     - Conditions
+   * - S
+     - ``make signoff`` (``signoff run signoff/nyash.toml``), as in CI
+     - tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C); ss_hot (1.62 V, 105 C);
+       ff_hot (1.98 V, 105 C); fs_hot (1.62 V, 105 C); res and cap high
+       at ss, low at ff and fs
+   * - K
+     - ``signoff run signoff/nyash_core.toml``, as in CI
+     - the core alone, Magic's extraction with every finger, same corners
+   * - M
+     - ``make thd-mismatch``
+     - 30 mismatch samples at tt
+   * - X
+     - ``make crossings``
+     - ss 1.62 V 0 C res and cap low; ff 1.62 V 105 C res and cap high;
+       sf 1.62 V 105 C; fs 1.98 V 0 C
+   * - R
+     - ``make model-records``
+     - the model bench at the five corners of S, with transistor
+       feedthrough from 1 to 20 MHz
+
+4.2 Main figures
+----------------
+
+The table gives each row of the specification and the project's own rows,
+with the typical figure at tt and the worst over the corners of run S.
+Noise figures are estimates from ``.noise``, because ngspice has no
+periodic noise analysis.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 13 17 12 8 8
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst (corner)
+     - View
+     - Run
+     - Status
+   * - Held error over the input range, 40 ns into hold
+     - 15 mV
+     - 2.95 mV
+     - 3.19 mV (ff_hot)
+     - extracted
+     - S
+     - met
+   * - Hold feedthrough, 5 MHz full scale
+     - -60 dB
+     - -92.6 dB
+     - -90.0 dB (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Hold feedthrough, stretch goal
+     - -70 dB
+     - -92.6 dB
+     - -90.0 dB (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Hold feedthrough, cancellation target (own)
+     - -80 dB
+     - -92.6 dB
+     - -90.0 dB (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Held-sample THD, 4.84 MHz full scale
+     - -60 dBc
+     - -69.9 dBc
+     - -61.8 dBc (ss_hot)
+     - extracted
+     - S
+     - met
+   * - Held-sample THD, 8 mismatch samples (own)
+     - -60 dBc
+     - -70.3 to -68.0 dBc
+     -
+     - extracted
+     - S
+     - met
+   * - Held-sample THD, 30 mismatch samples
+     - -60 dBc
+     - -70.4 to -67.7 dBc
+     -
+     - extracted
+     - M
+     - met
+   * - Settling 40 ns after hold, late full-scale step
+     - 0.25 mV
+     - 0.035 mV
+     - 0.127 mV (ss_cold)
+     - extracted
+     - S
+     - met
+   * - VTRIM deviation at the read (own)
+     - 0.05 mV
+     - 0.057 mV
+     - 0.155 mV (ss_hot)
+     - extracted
+     - S
+     - missed, out of reach
+   * - Offset before trim, mean +/- 3 sigma, 30 samples
+     - +/-15 mV
+     - -6.6 to 10.2 mV
+     -
+     - extracted
+     - S
+     - met
+   * - Offset after trim, 1.62 to 1.98 V and 0 to 105 C, 20 samples
+     - 1.5 mV
+     - 0.74 mV worst
+     -
+     - extracted
+     - S
+     - met
+   * - Phase margin in track, 2 pF
+     - 60 deg
+     - 81.8 deg
+     - 68.3 deg (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Phase margin in hold, 2 pF
+     - 60 deg
+     - 82.2 deg
+     - 70.4 deg (ff_hot)
+     - extracted
+     - S
+     - met
+   * - Power at 10 MS/s
+     - 3.6 mW
+     - 2.88 mW
+     -
+     - extracted
+     - S
+     - met
+   * - kT/C noise of both samples at 105 C (estimate)
+     - 100 uV
+     - 81.6 uV
+     - 86.1 uV (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Core hold coupling, H1 - H2 per VIN (own)
+     - -60 dB
+     - -92.3 dB
+     - -90.0 dB (fs_hot)
+     - extracted
+     - K
+     - met
+   * - Model against transistor feedthrough
+     - 2 dB
+     - 0.27 dB
+     - 0.61 dB (ff_hot)
+     - model
+     - S
+     - met
+   * - Model feedthrough, cancellation target (own)
+     - -80 dB
+     - -92.3 dB
+     - -89.6 dB (fs_hot)
+     - model
+     - S
+     - met
+   * - Model SNDR, 4.84 MHz full scale, stretch goal
+     - 58 dB
+     - 50.9 dB
+     - 49.8 dB (ss_hot)
+     - model
+     - S
+     - missed
+
+The VTRIM deviation is an own budget that three attempts showed to be out
+of reach without losing the settling row, because VTRIM takes back part of
+the output's settling tail. The model's SNDR is set by the output noise in
+hold (section 7.2). At the crossings of run X every row above is met
+except the VTRIM deviation (0.052 to 0.139 mV), with the worst THD
+-63.5 dBc, settling 0.077 mV and phase margin 72 deg, all at ss with res
+and cap low, and a core coupling of -90.3 dB.
+
+4.3 Own rows of the switch driver and DAC
+-----------------------------------------
+
+The driver and DAC rows below hold the timing and trim assumptions of the
+other figures at every corner of run S, on the schematic of those blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Parameter
+     - Limit
+     - Worst
+     - Corner
+   * - HOLD rise after the TRK fall
+     - 0.5 ns min
+     - 1.64 ns
+     - ff_hot at 0 C
+   * - TRK rise after the HOLD fall
+     - 0.5 ns min
+     - 1.81 ns
+     - ff_hot at 0 C
+   * - TRK fall, 10 to 90 %, at S1 and S2
+     - 50 ps
+     - 26.7 ps
+     - ss_hot
+   * - TRK to TRK_B crossing
+     - 50 ps
+     - 10.2 ps
+     - ss_cold
+   * - DAC time constant
+     - 6 ns
+     - 4.76 ns
+     - ss_hot
+   * - Switch-driver supply current
+     - 50 uA
+     - 16.2 uA
+     - ff_hot
+
+5. Timing
+=========
+
+CLK runs at 10 MHz with a 50 % duty cycle, so track and hold last 50 ns
+each. The driver turns CLK into non-overlapping phases. TRK and TRK_B close
+S1 and S2, and HOLD tells the converter that the sample is held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Event
+     - Time
+     - Note
+   * - CLK falls, S1 and S2 open
+     - 0
+     - sampling instant
+   * - HOLD rises
+     - 0.5 ns min after TRK falls
+     - section 4.3
+   * - VOUT within 0.25 mV of its final value
+     - 40 ns
+     - the read
+   * - CLK rises, HOLD falls
+     - 50 ns
+     -
+   * - TRK rises, track starts
+     - 0.5 ns min after HOLD falls
+     - section 4.3
+
+6. Offset trim
+==============
+
+VTRIM = TRIM_LO + code x (TRIM_HI - TRIM_LO) / 64, about 0.6 mV a code.
+Through the 100 ohm reference pins, code 0 gives -17.9 mV and code 63
+gives +19.8 mV at the output of a part without mismatch (run of the offset
+bench at tt, ``make plots``), which covers the untrimmed offset of section
+4.2. The production trim is a binary search over the six bits at 27 C and
+1.8 V for the largest code whose offset is at or below zero, followed by a
+check of the code above it, and keeps the one of least offset, so the
+residual is within half a code. ``make trim`` runs it on the typical part as the
+tester would and records the code; the sign-off row runs it on 20
+mismatch samples and reads each trimmed part at 1.62 and 1.98 V and at 0
+and 105 C.
+
+.. figure:: datasheet_trim.png
+
+   Output offset against trim code at tt (no mismatch), and the trimmed
+   offset of the 20 mismatch samples at the four supply and temperature
+   extremes. Made by ``doc/datasheet_plots.py`` from run S and the trim
+   curve of ``make plots``, extracted.
+
+7. Model
+========
+
+7.1 Equations
+-------------
+
+The Python model (``nyash/model.py``) writes a held sample as
+
+.. code-block:: text
+
+    x_s   = VIN(t_s - tau(VIN)),          tau = R_on(VIN) C11
+    VOUT  = VREF + offset + step (code - 32) + gain (x_s - VREF) + pedestal(x_s)
+            + droop t_read + F(f) (VIN(t_read) - VIN(t_s))
+            + kT/C noise + output noise
+    C v   = c_in VIN                      (charge balance of H1 and H2 in hold)
+    F     = A_dm (v1 - v2) + A_cm (v1 + v2) / 2
+
+with the sample taken at the CLK fall t_s and read 40 ns later. The trim
+step is the VTRIM change per code. The on resistance and the pedestal are
+polynomials in VIN - VREF. C is the 2 x 2
+nodal capacitance of the hold nodes in hold, c_in the coupling of VIN onto
+H1 and H2, and A_dm and A_cm the amplifier's differential and common-mode
+gains to VOUT.
+
+7.2 Parameters
+--------------
+
+The model bench (``python3 -m nyash.modelbench``, run S) takes every
+parameter from block runs at the corner being signed off: a DC sweep in
+track for gain, offset and on resistance, VTRIM at codes 32 and 40 for the
+trim step, .ac in track with VIN alone and
+with VIN and VREF together for A_dm and A_cm, .ac current probes into each
+hold node in hold for C, the hold operating point for the leakage (droop),
+nine held levels for the pedestal, and ``.noise`` for the kT/C and output
+noise, which are estimates. The coupling c_in is read from the extracted
+core, because ngspice's .ac shows a different off-switch coupling from the
+one that the transient integrates. The table gives the parameters at each
+corner of run S.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 13 13 13 14
+
+   * - Parameter
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_hot
+   * - On resistance at mid-scale (ohm)
+     - 25.4
+     - 32.9
+     - 46.5
+     - 25.3
+     - 44.9
+   * - C11, C22 (pF)
+     - 2.28, 2.32
+     - 2.49, 2.53
+     - 2.49, 2.53
+     - 2.10, 2.13
+     - 2.15, 2.19
+   * - VIN onto H1, H2 (fF, extracted)
+     - 4.41, 4.42
+     - 4.41, 4.42
+     - 4.41, 4.42
+     - 4.41, 4.42
+     - 4.41, 4.42
+   * - A_cm at 5 MHz (dB)
+     - -54.5
+     - -50.5
+     - -50.4
+     - -53.4
+     - -52.3
+   * - Pedestal at mid-scale (mV)
+     - 1.11
+     - 0.36
+     - 0.53
+     - 1.45
+     - 0.80
+   * - kT/C noise (uV rms, estimate)
+     - 72.8
+     - 65.3
+     - 77.3
+     - 85.9
+     - 86.1
+   * - Output noise in hold (uV rms, estimate)
+     - 404
+     - 400
+     - 446
+     - 431
+     - 425
+   * - Feedthrough, model / transistors (dB)
+     - -92.3 / -92.6
+     - -93.2 / -93.4
+     - -93.0 / -93.2
+     - -91.3 / -91.9
+     - -89.6 / -90.0
+   * - THD, model, without noise (dBc)
+     - -72.8
+     - -63.0
+     - -61.7
+     - -68.6
+     - -62.3
+   * - THD, transistors (dBc)
+     - -69.9
+     - -64.3
+     - -61.8
+     - -65.4
+     - -62.1
+   * - SNDR, model (dB)
+     - 50.9
+     - 50.7
+     - 49.8
+     - 50.3
+     - 50.2
+
+The output noise in hold is about 32 nV per root hertz, flat to 100 MHz,
+and is led by the bleeders, the mirror and the second-stage device. It
+sets the model's SNDR near 50 dB, short of the 58 dB stretch goal. The
+kT/C noise here is the track-mode estimate at the corner's own temperature;
+the kT/C row of section 4.2 is read at 105 C.
+
+7.3 Long records
+----------------
+
+``make model-records`` sweeps the model's SNDR and THD over input frequency
+(0.5 to 5 MHz) and amplitude (0.02 to 0.2 V) at tt and at the corner of
+least SNDR (ss_hot), from 4096-sample records, and runs the transistor
+feedthrough beside the model's from 1 to 20 MHz. THD is taken from the
+same record without noise. At full scale the model's THD falls from
+-86.2 dBc at 0.5 MHz to -72.5 dBc at 5.0 MHz at tt, and from -80.4 to
+-61.5 dBc at ss_hot, where the switch time constant moves most with the
+input. SNDR stays within 0.3 dB of 50.9 dB (tt) and 49.9 dB (ss_hot) over
+frequency and falls 6 dB for each halving of the amplitude, as the noise
+sets it. The model's feedthrough is within 0.3 dB of the transistors' from
+1 to 20 MHz at tt (section 8). The results are in
+``doc/records/model_sweep.txt`` and ``doc/records/feedthrough_sweep.txt``.
+
+8. Curves
+=========
+
+.. figure:: datasheet_spectrum.png
+
+   Spectrum of 64 held samples at 4.84 MHz full scale, at tt and at the
+   worst THD corner. Made by ``doc/datasheet_plots.py`` from run S,
+   extracted.
+
+.. figure:: datasheet_feedthrough.png
+
+   Hold feedthrough against input frequency at tt, transistors beside the
+   model. Made by ``doc/datasheet_plots.py`` from run R, extracted and
+   model.
+
+.. figure:: datasheet_settling.png
+
+   Output error after the late full-scale steps of the settle bench, at tt
+   and at the worst settling corner. Made by ``doc/datasheet_plots.py``
+   from run S, extracted.
+
+9. Layout
+=========
+
+The core (nyash_core) is drawn by ``layout/nyash_core.tcl`` in Magic and
+measures 245.2 x 106.7 um. CH1 and CH2 are four 13.5 x 13.5 um MIM units
+each in an ABBA / BAAB array. S1 and S3 mirror each other about the axis of
+the array, with S2 on it, so that the VIN routes to H1 and H2 are equal, and
+the four input devices form a common-centroid quad in one n-well with
+their tails interleaved. Dummies close every row, and grounded metal shields
+the hold nodes and VTRIM from the VIN and clock routes. Run K gives zero DRC
+errors and an LVS match. In the extraction VIN couples 4.41 fF onto H1 and
+4.42 fF onto H2, and each hold node carries 193.4 fF of wiring. The other
+blocks are not drawn yet.
+
+.. figure:: nyash_core_layout.png
+
+   The core as drawn. Made by ``doc/nyash_core_layout.py`` from
+   ``build/nyash_core.gds``.

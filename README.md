@@ -41,12 +41,15 @@ estimate from `.noise`, because ngspice has no periodic noise analysis. The
 table gives the typical figure, the worst over the corners, the limit and the
 view: "core extracted" means the macro with the drawn core extracted and the
 other blocks as schematics (sign-off labels these rows "on the schematic",
-because some blocks are schematics). Rows marked own are the project's.
+because some blocks are schematics), and "model" the Python model with its
+parameters from block runs on that macro at the same corner. Rows marked own
+are the project's. `doc/datasheet.rst` gives every figure with its run.
 
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
 | Held error over the input range | 2.95 mV | 3.19 mV (ff_hot) | 15 mV | met | core extracted |
-| Hold feedthrough, 5 MHz full scale | -92.5 dB | -90.0 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Hold feedthrough, 5 MHz full scale | -92.6 dB | -90.0 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Hold feedthrough, cancellation target (own) | -92.6 dB | -90.0 dB (fs_hot) | -80 dB | met | core extracted |
 | Held-sample THD, 4.84 MHz | -69.9 dBc | -61.8 dBc (ss_hot) | -60 dBc | met | core extracted |
 | Held-sample THD, 8 mismatch samples (own) | -70.3 to -68.0 dBc |  | -60 dBc | met | core extracted |
 | Settling 40 ns after hold | 0.035 mV | 0.127 mV (ss_cold) | 0.25 mV | met | core extracted |
@@ -55,21 +58,34 @@ because some blocks are schematics). Rows marked own are the project's.
 | Phase margin, track / hold | 81.8 / 82.2 deg | 68.3 (fs_hot) / 70.4 deg (ff_hot) | 60 deg | met | core extracted |
 | Power | 2.88 mW |  | 3.6 mW | met | core extracted |
 | kT/C noise at 105 C (estimate from .noise) | 81.6 uV | 86.1 uV (fs_hot) | 100 uV | met | core extracted |
-| VTRIM deviation at the read (own) | 0.057 mV | 0.155 mV (ss_hot) | 0.05 mV | missed | core extracted |
+| VTRIM deviation at the read (own) | 0.057 mV | 0.155 mV (ss_hot) | 0.05 mV | missed, out of reach | core extracted |
 | Core hold coupling, H1 - H2 (own, core alone) | -92.3 dB | -90.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
-| Model agreement |  |  | 2 dB | model not built | model |
+| Model against transistor feedthrough | 0.27 dB | 0.61 dB (ff_hot) | 2 dB | met | model |
+| Model feedthrough, cancellation target (own) | -92.3 dB | -89.6 dB (fs_hot) | -80 dB | met | model |
+| Model SNDR, 4.84 MHz full scale (stretch) | 50.9 dB | 49.8 dB (ss_hot) | 58 dB | missed | model |
 
 Rows that are not met stand in `signoff/pending` with their reasons, and CI
-prints that list. The core passes DRC with zero errors and matches its
-schematic in LVS; VIN couples 4.41 fF onto H1 and 4.42 fF onto H2 in the
-extraction. Runs outside CI are recorded in `doc/records/` with the command
-that made them. The 30-sample mismatch THD (`make thd-mismatch`, core
-extracted) gives -70.4 to -67.7 dBc. Each block's shortest benches at the
-crossings of the specification's ranges (`make crossings`: ss at 1.62 V and
-0 C with res and cap low, ff at 1.62 V and 105 C with res and cap high, sf at
-1.62 V and 105 C, fs at 1.98 V and 0 C) meet every row there but
-`vtrim_deviation` (worst THD -63.5 dBc, settling 0.077 mV, phase margin
-72 deg, core coupling -90.3 dB).
+prints that list. The VTRIM deviation is an own budget that three recorded
+attempts showed to be out of reach without losing the settling row
+(`doc/failures.rst` 1.13). The model's SNDR is set by 400 to 446 uV rms of
+output noise in hold (estimate from `.noise`), five times the plan's
+amplifier budget (`doc/failures.rst` 4.5). The core passes DRC with zero
+errors and matches its schematic in LVS; VIN couples 4.41 fF onto H1 and
+4.42 fF onto H2 in the extraction. Three planted faults are caught in CI:
+`circuit_rz_long` (settling), `circuit_s3_narrow` (a replica switch of half
+width, caught on the transistors and on the model's own feedthrough
+estimate) and `layout_s1_contacts` (the core's coupling row).
+
+Runs outside CI are recorded in `doc/records/` with the command that made
+them. The 30-sample mismatch THD (`make thd-mismatch`, core extracted) gives
+-70.4 to -67.7 dBc. Each block's shortest benches at the crossings of the
+specification's ranges (`make crossings`: ss at 1.62 V and 0 C with res and
+cap low, ff at 1.62 V and 105 C with res and cap high, sf at 1.62 V and
+105 C, fs at 1.98 V and 0 C) meet every row there but `vtrim_deviation`
+(worst THD -63.5 dBc, settling 0.077 mV, phase margin 72 deg, core coupling
+-90.3 dB). `make model-records` sweeps the model's SNDR and THD over
+frequency and amplitude and puts the transistor feedthrough beside the
+model's from 1 to 20 MHz.
 
 ## 2. Getting started
 
@@ -85,8 +101,11 @@ commands do all the set-up and work on a fresh machine:
 | `make setup check` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make trim` runs the production trim on the typical netlist as the tester
-would and records the chosen code in `runs/trim.txt`. `.ci/run` installs the
-Debian packages that the Makefile uses and calls `make setup check`.
+would and records the chosen code in `runs/trim.txt`. `make thd-mismatch`,
+`make crossings`, `make vtrim-attempts` and `make model-records` write the
+long records in `doc/records/`, and `make plots` draws the datasheet's curves from the last
+`make signoff` and `make model-records`. `.ci/run` installs the Debian
+packages that the Makefile uses and calls `make setup check`.
 
 ## 3. Layout of the repository
 
@@ -95,11 +114,11 @@ Debian packages that the Makefile uses and calls `make setup check`.
 | `xschem/` | leaf cells: nyash_core, nyash_amp, nyash_bias, nyash_driver, nyash_trimdac |
 | `spice/nyash_th.spice` | the macro's top level |
 | `layout/nyash_core.tcl` | the core's Magic script (`make layout` builds it into `build/`) |
-| `benches/` | ngspice decks, one per bench, and the shared sources |
-| `nyash/` | measurement code, sign-off post steps, the production trim tester, the finger merge of the extraction and the record writer |
+| `benches/` | ngspice decks, one per bench, the model's block decks in `benches/model/`, the shared sources and the configurations of the long records |
+| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the production trim tester, the finger merge of the extraction and the record writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | plan review table, design failures, records of long runs and the layout plot |
+| `doc/` | the datasheet with its curves and their generators, plan review table, design failures and records of long runs |
 
 ## 4. Timing and CPU
 
