@@ -122,9 +122,12 @@ packages that the Makefile uses and calls `make setup check`.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit 88bb686, with an empty HOME and nothing
-beside the clone, took 16 min 58 s of wall time and 119 CPU minutes on 8
-cores, and ended `SIGNOFF OPEN` for the macro and `SIGNOFF PASS` for the
-core. With the core extracted and its fingers merged, a THD run costs about
-4 minutes and the whole 30-sample mismatch THD 14 minutes on 8 cores;
-sign-off spreads the samples of the mismatch rows over the cores.
+`.ci/run` in a fresh clone of commit aca7471, with an empty HOME and nothing
+beside the clone, took 23 min 32 s of wall time and 153 CPU minutes on 8
+cores. It passed the 165 unit tests and ended `SIGNOFF OPEN` for the macro
+(23 of 24 spec items, the open one `vtrim_deviation`, out of reach; 3 of 3
+faults caught) and `SIGNOFF PASS` for the core. With the core extracted and
+its fingers merged, a THD run costs about 4 minutes and the model bench about
+1.5 minutes at each corner; the whole 30-sample mismatch THD takes
+14 minutes and `make model-records` about 10 minutes on 8 cores. Sign-off
+spreads the corners and the samples of the mismatch rows over the cores.
