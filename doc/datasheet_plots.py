@@ -20,7 +20,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nyash import measure, post                      # noqa: E402
+from nyash import measure, post, sweep               # noqa: E402
 from nyash.wavefile import read_wrdata               # noqa: E402
 
 CONFIG     = ROOT / "signoff" / "nyash.toml"
@@ -349,25 +349,16 @@ def trim(out):
 def read_record(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()]
-    comments = [line.lstrip("#").strip() for line in lines if line.startswith("#")]
-    table = [line for line in lines if not line.startswith("#")]
+    comments = [line.lstrip("#").strip() for line in path.read_text().splitlines()
+                if line.lstrip().startswith("#")]
     commands = [re.match(r"Command: (make [\w-]+)", line) for line in comments]
     commands = [match.group(1) for match in commands if match]
     if not commands:
         raise PlotError(f"{path}: no comment line 'Command: make ...' naming the run")
-    if not table or table[0].split() != ["frequency_mhz", "transistor_db", "model_db"]:
-        raise PlotError(f"{path}: header must be 'frequency_mhz transistor_db model_db'")
-    rows = []
-    for line in table[1:]:
-        fields = line.split()
-        try:
-            rows.append([float(field) for field in fields])
-        except ValueError:
-            raise PlotError(f"{path}: row {line!r} holds a value that is not a number") from None
-        if len(fields) != 3:
-            raise PlotError(f"{path}: row {line!r} does not hold three values")
-    data = np.array(rows).reshape(-1, 3)
+    try:
+        data = np.array(sweep.read_feedthrough(path))
+    except sweep.SweepError as error:
+        raise PlotError(str(error)) from None
     if len(data) < 2 or not np.isfinite(data).all() or (np.diff(data[:, 0]) <= 0).any():
         raise PlotError(f"{path}: needs two or more finite rows in rising frequency")
     return commands[0], data.T

@@ -7,7 +7,7 @@ import re
 
 import numpy as np
 
-from nyash import measure
+from nyash import measure, ngspice
 
 MAX_LOSS_RATIO = 0.05       # |conductance| over |susceptance| of the hold nodes
 
@@ -100,12 +100,10 @@ def capacitance_matrix(first_probe, second_probe, frequency):
 # ---------------------------------------------------------------- extracted netlist
 
 def _value(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(f|p|n|u|m)?", text, re.I)
-    if not match:
-        raise FitError(f"capacitor value {text!r} is not a number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, None: 1.0}
-    unit = match.group(2).lower() if match.group(2) else None
-    return float(match.group(1)) * scale[unit]
+    try:
+        return ngspice.number(text)
+    except ValueError:
+        raise FitError(f"capacitor value {text!r} is not a number") from None
 
 
 def coupling(netlist, cell, net, others):

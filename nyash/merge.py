@@ -8,13 +8,12 @@ import sys
 from collections import OrderedDict
 from pathlib import Path
 
+from nyash import ngspice
+
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
 MIM = re.compile(r"sky130_fd_pr__cap_mim_\w+$")
 SUMMED = ("w", "ad", "as", "pd", "ps")
 REVERSED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
-NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
-SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-         "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class MergeError(Exception):
@@ -27,11 +26,10 @@ def _parameters(words, line_number):
         key, equals, value = word.partition("=")
         if not equals:
             raise MergeError(f"line {line_number}: {word!r} is not key=value")
-        match = NUMBER.match(value)
-        if not match:
-            raise MergeError(f"line {line_number}: {word!r} has no number")
-        suffix = match.group(2).lower() if match.group(2) else None
-        found[key.lower()] = float(match.group(1)) * SCALE[suffix]
+        try:
+            found[key.lower()] = ngspice.number(value)
+        except ValueError:
+            raise MergeError(f"line {line_number}: {word!r} has no number") from None
     return found
 
 

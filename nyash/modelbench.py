@@ -194,7 +194,7 @@ def main(argv=None):
         corner = Corner()
         found = parameters(corner)
         found.save(corner.folder / "model_parameters.json")
-        lines = [(name, value) for name, value in figures(found, transistor_feedthrough(corner, MAIN_FREQUENCY))]
+        lines = figures(found, transistor_feedthrough(corner, MAIN_FREQUENCY))
 
         rows = []
         for frequency in extra:

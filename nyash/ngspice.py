@@ -8,10 +8,24 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n"
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+         "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NgspiceError(Exception):
     pass
+
+
+# ---------------------------------------------------------------- numbers
+
+def number(text):
+    """A SPICE number with its scale suffix (10u, 2.5k, 1meg)."""
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"{text!r} is not a SPICE number")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
 
 
 # ---------------------------------------------------------------- decks

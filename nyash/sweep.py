@@ -37,14 +37,16 @@ def worst_corner(figures):
 
 
 def read_feedthrough(path):
+    """Rows of a feedthrough table; comment lines start with '#'."""
     path = Path(path)
     if not path.is_file():
         raise SweepError(f"{path}: no feedthrough sweep")
-    lines = [line for line in path.read_text().splitlines() if line.strip()]
-    if not lines or lines[0].strip() != FEEDTHROUGH_HEADER:
+    lines = [(number, line.strip()) for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip() and not line.lstrip().startswith("#")]
+    if not lines or lines[0][1] != FEEDTHROUGH_HEADER:
         raise SweepError(f"{path}: header is not '{FEEDTHROUGH_HEADER}'")
     rows = []
-    for number, line in enumerate(lines[1:], start=2):
+    for number, line in lines[1:]:
         fields = line.split()
         try:
             rows.append(tuple(float(field) for field in fields))

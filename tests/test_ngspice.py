@@ -43,3 +43,17 @@ def test_deck_order():
 def test_require_names_the_missing():
     with pytest.raises(ngspice.NgspiceError, match="run.log has no b, c"):
         ngspice.require({"a": 1.0}, ("a", "b", "c"), "run.log")
+
+
+def test_number_scales():
+    assert ngspice.number("4.40698e-15") == pytest.approx(4.40698e-15)
+    assert ngspice.number("0.5f") == pytest.approx(0.5e-15)
+    assert ngspice.number("2.5K") == pytest.approx(2500)
+    assert ngspice.number("1meg") == pytest.approx(1e6)
+    assert ngspice.number("1m") == pytest.approx(1e-3)
+
+
+def test_garbled_number_fails():
+    for text in ("0.5q", "1.2.3", "", "f"):
+        with pytest.raises(ValueError, match="not a SPICE number"):
+            ngspice.number(text)

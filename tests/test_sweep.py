@@ -59,3 +59,9 @@ def test_short_feedthrough_row_fails(tmp_path):
     corner_folder(tmp_path, "tt", 100e-6, "frequency_mhz transistor_db model_db\n1 -92.5\n")
     with pytest.raises(sweep.SweepError, match="three numbers"):
         sweep.read_feedthrough(tmp_path / "tt" / "feedthrough_sweep.txt")
+
+
+def test_feedthrough_table_skips_comments(tmp_path):
+    path = tmp_path / "record.txt"
+    path.write_text("# Command: make model-records\n" + TABLE)
+    assert sweep.read_feedthrough(path) == [(1.0, -92.5, -92.3), (5.0, -92.6, -92.3)]
