@@ -122,9 +122,9 @@ packages that the Makefile uses and calls `make setup check`.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit aca7471, with an empty HOME and nothing
-beside the clone, took 23 min 32 s of wall time and 153 CPU minutes on 8
-cores. It passed the 165 unit tests and ended `SIGNOFF OPEN` for the macro
+`.ci/run` in a fresh clone of commit 858ba4b, with an empty HOME and nothing
+beside the clone, took 23 min 35 s of wall time and 145 CPU minutes on 8
+cores. It passed the 168 unit tests and ended `SIGNOFF OPEN` for the macro
 (23 of 24 spec items, the open one `vtrim_deviation`, out of reach; 3 of 3
 faults caught) and `SIGNOFF PASS` for the core. With the core extracted and
 its fingers merged, a THD run costs about 4 minutes and the model bench about
