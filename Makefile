@@ -8,7 +8,8 @@ PYTHON   ?= python3
 CELLS    := nyash_core nyash_amp nyash_bias nyash_driver nyash_trimdac
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlist test signoff check function trim thd-mismatch crossings model-records vtrim-attempts plots clean
+.PHONY: all setup netlist test signoff check function trim thd-mismatch crossings model-records vtrim-attempts \
+        noise-split plots clean
 
 all: netlist layout
 
@@ -70,7 +71,9 @@ signoff: netlist layout
 check: test signoff
 
 # ---------------------------------------------------------------- design runs
-function: netlist
+# signoff/nyash.toml simulates the core from its merged extraction, so every
+# run on it needs the layout. The trim runs outside sign-off on the schematics.
+function: netlist layout
 	signoff sim signoff/nyash.toml function --corner tt
 
 trim: netlist
@@ -78,12 +81,25 @@ trim: netlist
 	@cat runs/trim.txt
 
 # ---------------------------------------------------------------- records
-# Longer runs than CI allows. Each writes its committed record, misses too.
-# record: name, configuration, benches and sim options
+# Longer runs than CI allows: thd-mismatch, crossings, vtrim-attempts,
+# noise-split and model-records. Each writes its committed record, misses too.
+LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
+
+# simulate: run name, sim arguments and the highest exit status let through
+# The log is printed once the run ends, because a pipe into tee would hide
+# the exit status of signoff sim under /bin/sh.
+define simulate
+	signoff sim $(2) --out build/signoff/$(1) > build/$(1).log 2>&1; \
+	    status=$$?; cat build/$(1).log; test $$status -le $(3) || exit $$status
+endef
+
+# record: name, configuration, benches, sim options and make target
+# signoff sim exits 1 for a missed row as well as for a failed run, so the
+# record writer refuses a row that was not measured or a bench without figures.
 define record
-	signoff sim $(2) $(3) $(4) --out build/signoff/$(1) | tee build/$(1).log
+	$(call simulate,$(1),$(2) $(3) $(4),1)
 	$(PYTHON) -m nyash.record --out doc/records/$(1).txt --log build/$(1).log \
-	    --values build/signoff/$(1)/spec/values.csv \
+	    --values build/signoff/$(1)/spec/values.csv --benches $(3) \
 	    --command "make $(5) (signoff sim $(2) $(3) $(4))"
 endef
 
@@ -100,8 +116,6 @@ crossings: netlist layout
 # Attempts at the VTRIM deviation: the design as built, then the trim DAC
 # with every string segment four times wider and with twice the filter
 # capacitor. Each variant netlist is made from the built one and must differ.
-VTRIM_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
-
 build/attempts/nyash_trimdac_string_quarter.spice: build/nyash_trimdac.spice
 	@mkdir -p build/attempts
 	sed 's/ mult=2 m=2$$/ mult=8 m=8/' $< > $@
@@ -114,21 +128,21 @@ build/attempts/nyash_trimdac_filter_double.spice: build/nyash_trimdac.spice
 
 vtrim-attempts: netlist layout build/attempts/nyash_trimdac_string_quarter.spice \
                 build/attempts/nyash_trimdac_filter_double.spice
-	$(call record,vtrim_attempt_tau,signoff/nyash.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
-	$(call record,vtrim_attempt_string,benches/attempts/dac_string_quarter.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
-	$(call record,vtrim_attempt_filter,benches/attempts/dac_filter_double.toml,settle trimdac,--corner $(VTRIM_CORNERS) --samples 0,vtrim-attempts)
+	$(call record,vtrim_attempt_tau,signoff/nyash.toml,settle trimdac,--corner $(LOCKED_CORNERS) --samples 0,vtrim-attempts)
+	$(call record,vtrim_attempt_string,benches/attempts/dac_string_quarter.toml,settle trimdac,--corner $(LOCKED_CORNERS) --samples 0,vtrim-attempts)
+	$(call record,vtrim_attempt_filter,benches/attempts/dac_filter_double.toml,settle trimdac,--corner $(LOCKED_CORNERS) --samples 0,vtrim-attempts)
+
+# Output noise in hold with its split by device group
+noise-split: netlist layout
+	$(call record,noise_split,signoff/nyash.toml,hold_noise,--corner $(LOCKED_CORNERS) --samples 0,noise-split)
 
 # Model records: the model bench at every corner, with transistor feedthrough
 # beside the model's from 1 to 20 MHz, then SNDR and THD sweeps of the model
 # at tt and at the corner of least SNDR.
-MODEL_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
-
 model-records: netlist layout
-	signoff sim benches/records.toml model_sweep --corner $(MODEL_CORNERS) --samples 0 \
-	    --out build/signoff/model_records > build/model_records.log 2>&1; \
-	    status=$$?; cat build/model_records.log; exit $$status
+	$(call simulate,model_records,benches/records.toml model_sweep --corner $(LOCKED_CORNERS) --samples 0,0)
 	$(PYTHON) -m nyash.sweep --runs build/signoff/model_records/spec/model_sweep --out doc/records \
-	    --command "make model-records (signoff sim benches/records.toml model_sweep --corner $(MODEL_CORNERS) --samples 0)"
+	    --command "make model-records (signoff sim benches/records.toml model_sweep --corner $(LOCKED_CORNERS) --samples 0)"
 
 # ---------------------------------------------------------------- datasheet
 # The curves come from the last `make signoff` and `make model-records`,
