@@ -28,6 +28,7 @@ rin      vin_s    vin      100
 .control
 save v(clk) v(vin) v(vout) v(hold) v(vdd) v(xdut.trk) v(xdut.trk_b) v(xdut.da) v(xdut.db)
 + v(xdut.xcore.t1a) v(xdut.xcore.t1b) v(xdut.xcore.t2a) v(xdut.xcore.t2b)
++ v(xdut.xamp.sa) v(xdut.xamp.sb) v(xdut.pl) v(xdut.xbias.sn3)
 run
 
 * ---------------------------------------------------------------- held error
@@ -77,6 +78,20 @@ let db_da_high_mv = (db_high - da_high)*1e3
 let drain_over_gate_low_mv = (max(da_low, db_low) - 0.25)*1e3
 let drain_over_gate_high_mv = (max(da_high, db_high) - 0.65)*1e3
 print db_da_low_mv db_da_high_mv drain_over_gate_low_mv drain_over_gate_high_mv
+
+* ---------------------------------------------------------------- bleeder and PL headroom
+* Each bleeder unit needs its drain about 0.13 V (hot) above its resistor,
+* and the PL reference unit MN3 the same above its own.
+meas tran sa_low find v(xdut.xamp.sa) at=$&t_low_read
+meas tran sb_low find v(xdut.xamp.sb) at=$&t_low_read
+meas tran sa_high find v(xdut.xamp.sa) at=$&t_high_read
+meas tran sb_high find v(xdut.xamp.sb) at=$&t_high_read
+meas tran pl_low find v(xdut.pl) at=$&t_low_read
+meas tran sn3_low find v(xdut.xbias.sn3) at=$&t_low_read
+let bleeder_vds_low_mv = min(da_low - sa_low, db_low - sb_low)*1e3
+let bleeder_vds_high_mv = min(da_high - sa_high, db_high - sb_high)*1e3
+let pl_unit_vds_mv = (pl_low - sn3_low)*1e3
+print bleeder_vds_low_mv bleeder_vds_high_mv pl_unit_vds_mv
 
 * ---------------------------------------------------------------- driver timing
 * second sample: TRK fall, TRK_B rise and HOLD rise follow the CLK fall,

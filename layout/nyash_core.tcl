@@ -10,8 +10,8 @@ set cancel_n     {w 20   l 0.15 nf 2}
 set tie_n        {w 40   l 0.15 nf 8}
 set tie_p        {w 16   l 0.15 nf 4}
 set tail         {w 400  l 1    nf 40}
-set pair         {w 160  l 1.7  nf 16}
-set degeneration {w 1.41 l 7.4}
+set pair         {w 160  l 1    nf 16}
+set degeneration {w 1.41 l 3}
 set hold_unit    {w 13.5 l 13.5}
 
 # Share of each switch drain and source finger that carries metal1. The

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {nyash_amp.sch : mirror load, bleeders, second stage and Miller compensation} 0 -300 0 0 0.4 0.4 {}
+T {nyash_amp.sch : mirror load, degenerated bleeders, second stage and Miller compensation} 0 -300 0 0 0.4 0.4 {}
 C {iopin.sym} -600 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -600 -170 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -600 -140 0 0 {name=p3 lab=DA}
@@ -13,64 +13,74 @@ C {ipin.sym} -600 -80 0 0 {name=p5 lab=PL}
 C {ipin.sym} -600 -50 0 0 {name=p6 lab=NB}
 C {opin.sym} -600 -20 0 0 {name=p7 lab=VOUT}
 T {mirror} 0 -150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MM1 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MM1 L=1 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=VSS}
-T {diode: 100 uA after the bleeders, 1 uA/um keeps DA low for the pairs at VIN 0.25 V} 40 35 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MM2 L=1 W=100 nf=10 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {diode: 60 uA after the bleeders; small current keeps its noise low, 0.9 uA/um keeps DA low} 40 35 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 0 0 0 {name=MM2 L=1 W=70 nf=7 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 0 {name=l5 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 320 30 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 280 0 0 0 {name=l7 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 320 0 0 0 {name=l8 sig_type=std_logic lab=VSS}
 T {copy of MM1} 340 35 0 0 0.15 0.15 {}
 T {bleeders} 0 120 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MBA L=8 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 220 0 0 {name=MBA L=1 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l9 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 20 250 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 250 0 0 {name=l10 sig_type=std_logic lab=SA}
 C {lab_pin.sym} -20 220 0 0 {name=l11 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 20 220 0 0 {name=l12 sig_type=std_logic lab=VSS}
-T {takes 300 of the 400 uA, so the mirror mismatch current is cut; long L for match and output resistance} 40 255 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MBB L=8 W=192 nf=12 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {seven 40/1 units, 350 of the 410 uA on DA; 0.13 V saturation hot, 0.09 V spare at DA 0.48 V} 40 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=MBB L=1 W=280 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 190 0 0 {name=l13 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 320 250 0 0 {name=l14 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 320 250 0 0 {name=l14 sig_type=std_logic lab=SB}
 C {lab_pin.sym} 280 220 0 0 {name=l15 sig_type=std_logic lab=NB}
 C {lab_pin.sym} 320 220 0 0 {name=l16 sig_type=std_logic lab=VSS}
 T {copy of MBA} 340 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 600 220 0 0 {name=RBA W=1.41 L=17.9 model=res_high_po spiceprefix=X mult=7}
+C {lab_pin.sym} 600 190 0 0 {name=l17 sig_type=std_logic lab=SA}
+C {lab_pin.sym} 600 250 0 0 {name=l18 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 220 0 0 {name=l19 sig_type=std_logic lab=VSS}
+T {seven 4.4 kohm units: 0.22 V sets the current, so the noise is that of 630 ohm} 640 255 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=RBB W=1.41 L=17.9 model=res_high_po spiceprefix=X mult=7}
+C {lab_pin.sym} 900 190 0 0 {name=l20 sig_type=std_logic lab=SB}
+C {lab_pin.sym} 900 250 0 0 {name=l21 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 220 0 0 {name=l22 sig_type=std_logic lab=VSS}
+T {copy of RBA} 940 255 0 0 0.15 0.15 {}
 T {second stage} 0 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MO L=1 W=650 nf=65 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 20 420 0 0 {name=l17 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 20 480 0 0 {name=l18 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} -20 450 0 0 {name=l19 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 20 450 0 0 {name=l20 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 20 420 0 0 {name=l23 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 20 480 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} -20 450 0 0 {name=l25 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {600 uA at the mirror density, so DB sits at DA} 40 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 450 0 0 {name=ML L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 320 480 0 0 {name=l21 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 320 420 0 0 {name=l22 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 280 450 0 0 {name=l23 sig_type=std_logic lab=PL}
-C {lab_pin.sym} 320 450 0 0 {name=l24 sig_type=std_logic lab=VDD}
-T {600 uA, 2 uA/um as its PL diode; its own bias keeps VOUT steps off PB} 340 485 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=ML L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 320 420 0 0 {name=l27 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 320 480 0 0 {name=l28 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 280 450 0 0 {name=l29 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 320 450 0 0 {name=l30 sig_type=std_logic lab=VDD}
+T {600 uA, 2 uA/um as its PL diode} 340 485 0 0 0.15 0.15 {}
 T {compensation} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RZ W=1.41 L=3.5 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 0 670 0 0 {name=l25 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 0 730 0 0 {name=l26 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} -20 700 0 0 {name=l27 sig_type=std_logic lab=VSS}
-T {about 1 kohm, zero above the unity-gain frequency} 40 735 0 0 0.15 0.15 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 300 670 0 0 {name=l28 sig_type=std_logic lab=CZ}
-C {lab_pin.sym} 300 730 0 0 {name=l29 sig_type=std_logic lab=VOUT}
-T {CC: 1.8 pF, 40 to 53 MHz loop bandwidth over the corners} 340 735 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RZ W=1.41 L=0.6 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 0 670 0 0 {name=l31 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 0 730 0 0 {name=l32 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} -20 700 0 0 {name=l33 sig_type=std_logic lab=VSS}
+T {about 420 ohm: the zero near 170 MHz, four times the loop bandwidth, leaves no noise shelf below it} 40 735 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CC model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 670 0 0 {name=l34 sig_type=std_logic lab=CZ}
+C {lab_pin.sym} 300 730 0 0 {name=l35 sig_type=std_logic lab=VOUT}
+T {CC: 2.9 pF, 33 to 47 MHz loop bandwidth over the corners} 340 735 0 0 0.15 0.15 {}
 T {estimated wire loads, removed when drawn} 0 850 0 0 0.3 0.3 {}
 C {capa.sym} 0 950 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 920 0 0 {name=l30 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 0 980 0 0 {name=l31 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 0 920 0 0 {name=l36 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 0 980 0 0 {name=l37 sig_type=std_logic lab=VSS}
 T {VOUT route to pin} 40 985 0 0 0.15 0.15 {}
 C {capa.sym} 200 950 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 200 920 0 0 {name=l32 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 200 980 0 0 {name=l33 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 920 0 0 {name=l38 sig_type=std_logic lab=DA}
+C {lab_pin.sym} 200 980 0 0 {name=l39 sig_type=std_logic lab=VSS}
 T {DA route from the core} 240 985 0 0 0.15 0.15 {}
 C {capa.sym} 400 950 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 400 920 0 0 {name=l34 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 400 980 0 0 {name=l35 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 400 920 0 0 {name=l40 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 400 980 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {DB route from the core} 440 985 0 0 0.15 0.15 {}

@@ -114,37 +114,37 @@ C {lab_pin.sym} 880 750 0 0 {name=l59 sig_type=std_logic lab=PB}
 C {lab_pin.sym} 920 750 0 0 {name=l60 sig_type=std_logic lab=VDD}
 T {copy of MTA1} 940 785 0 0 0.15 0.15 {}
 T {input pairs, one n-well at VDD} 0 900 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MA1 L=1.7 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1000 0 0 {name=MA1 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1030 0 0 {name=l61 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 20 970 0 0 {name=l62 sig_type=std_logic lab=T1A}
 C {lab_pin.sym} -20 1000 0 0 {name=l63 sig_type=std_logic lab=H2}
 C {lab_pin.sym} 20 1000 0 0 {name=l64 sig_type=std_logic lab=VDD}
-T {pair 1 A: 272 um2 for offset} 40 1035 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MB1 L=1.7 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pair 1 A: 160 um2 for offset; L 1 keeps the tail-node pole far above the loop bandwidth} 40 1035 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 1000 0 0 {name=MB1 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 1030 0 0 {name=l65 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 320 970 0 0 {name=l66 sig_type=std_logic lab=T1B}
 C {lab_pin.sym} 280 1000 0 0 {name=l67 sig_type=std_logic lab=H1}
 C {lab_pin.sym} 320 1000 0 0 {name=l68 sig_type=std_logic lab=VDD}
 T {pair 1 B} 340 1035 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MA2 L=1.7 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 1000 0 0 {name=MA2 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 620 1030 0 0 {name=l69 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 620 970 0 0 {name=l70 sig_type=std_logic lab=T2A}
 C {lab_pin.sym} 580 1000 0 0 {name=l71 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 620 1000 0 0 {name=l72 sig_type=std_logic lab=VDD}
 T {pair 2 A: feedback} 640 1035 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MB2 L=1.7 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 1000 0 0 {name=MB2 L=1 W=160 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 920 1030 0 0 {name=l73 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 920 970 0 0 {name=l74 sig_type=std_logic lab=T2B}
 C {lab_pin.sym} 880 1000 0 0 {name=l75 sig_type=std_logic lab=VTRIM}
 C {lab_pin.sym} 920 1000 0 0 {name=l76 sig_type=std_logic lab=VDD}
 T {pair 2 B: trim} 940 1035 0 0 0.15 0.15 {}
 T {source degeneration} 0 1150 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1250 0 0 {name=RD1 W=1.41 L=7.4 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 1250 0 0 {name=RD1 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 1220 0 0 {name=l77 sig_type=std_logic lab=T1A}
 C {lab_pin.sym} 0 1280 0 0 {name=l78 sig_type=std_logic lab=T1B}
 C {lab_pin.sym} -20 1250 0 0 {name=l79 sig_type=std_logic lab=VSS}
-T {about 2 kohm: transconductance within 5 % over 0.2 V, no DC drop at balance} 40 1285 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_high_po.sym} 300 1250 0 0 {name=RD2 W=1.41 L=7.4 model=res_high_po spiceprefix=X mult=1}
+T {about 1 kohm: the tails and loads refer less noise, no DC drop at balance} 40 1285 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_high_po.sym} 300 1250 0 0 {name=RD2 W=1.41 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 1220 0 0 {name=l80 sig_type=std_logic lab=T2A}
 C {lab_pin.sym} 300 1280 0 0 {name=l81 sig_type=std_logic lab=T2B}
 C {lab_pin.sym} 280 1250 0 0 {name=l82 sig_type=std_logic lab=VSS}
