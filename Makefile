@@ -71,12 +71,12 @@ signoff: netlist layout
 check: test signoff
 
 # ---------------------------------------------------------------- design runs
-# signoff/nyash.toml simulates the core from its merged extraction, so every
-# run on it needs the layout. The trim runs outside sign-off on the schematics.
+# The core is simulated from its merged extraction, so every run needs the
+# layout as well as the netlists.
 function: netlist layout
 	signoff sim signoff/nyash.toml function --corner tt
 
-trim: netlist
+trim: netlist layout
 	$(PYTHON) -m nyash.tester --corner tt --record runs/trim.txt
 	@cat runs/trim.txt
 

@@ -11,7 +11,8 @@ from nyash import ngspice, trim
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "offset.sp"
-LEAVES = ["nyash_core", "nyash_amp", "nyash_bias", "nyash_driver", "nyash_trimdac"]
+# The core is the merged extraction, as sign-off simulates it
+NETLISTS = ["nyash_core_merged", "nyash_amp", "nyash_bias", "nyash_driver", "nyash_trimdac"]
 CODE_LINE = ".param trim_code    = 32"
 
 # supply and temperature corners of the specification's trimmed-offset row
@@ -88,10 +89,10 @@ def kit_files(folder, corner):
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
     header.write_text(f".lib {library} {corner}\n")
-    parts = [ROOT / "build" / f"{leaf}.spice" for leaf in LEAVES]
+    parts = [ROOT / "build" / f"{name}.spice" for name in NETLISTS]
     missing = [str(path) for path in parts if not path.exists()]
     if missing:
-        raise TesterError(f"netlists missing (run make netlist): {', '.join(missing)}")
+        raise TesterError(f"netlists missing (run make netlist layout): {', '.join(missing)}")
     netlist = folder / "cells.spice"
     netlist.write_text("".join(path.read_text() + "\n" for path in parts))
     return header, netlist
