@@ -23,11 +23,13 @@ rin      vin_s    vin      100
 set numdgt=12
 set wr_singlescale
 set wr_vecnames
-save v(clk) v(vout)
+save v(clk) v(vout) v(xdut.xcore.h1) v(xdut.xcore.h2)
 run
 let clk_pin = v(clk)
 let vout_node = v(vout)
-wrdata thd.dat clk_pin vout_node
+let h1_node = v(xdut.xcore.h1)
+let h2_node = v(xdut.xcore.h2)
+wrdata thd.dat clk_pin vout_node h1_node h2_node
 .endc
 
 .end

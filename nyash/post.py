@@ -46,16 +46,23 @@ def _hold_edges(args, data):
 # ---------------------------------------------------------------- subcommands
 
 def thd(args):
-    data = read_wrdata(_run_file(args.file), [args.clock, args.output])
+    names = [args.clock, args.output] + (args.hold or [])
+    data = read_wrdata(_run_file(args.file), names)
     edges = _hold_edges(args, data)
     needed = args.skip + args.samples
     if edges.size < needed:
         raise PostError(f"{args.file}: {edges.size} falling edges, {needed} needed")
 
-    reads = measure.sample_at(data["time"], data[args.output],
-                              edges[args.skip:needed] + args.delay)
-    return [("thd_dbc", measure.coherent_thd_db(reads, args.cycles)),
-            ("thd_samples", args.samples)]
+    times = edges[args.skip:needed] + args.delay
+    reads = measure.sample_at(data["time"], data[args.output], times)
+    figures = [("thd_dbc", measure.coherent_thd_db(reads, args.cycles))]
+
+    # held difference at the same reads
+    if args.hold:
+        first, second = args.hold
+        held = measure.sample_at(data["time"], data[first] - data[second], times)
+        figures.append(("thd_hold_dbc", measure.coherent_thd_db(held, args.cycles)))
+    return figures + [("thd_samples", args.samples)]
 
 
 def feedthrough(args):
@@ -122,6 +129,8 @@ def _parser():
     command.add_argument("--samples", type=_positive, required=True)
     command.add_argument("--cycles", type=_positive, required=True)
     command.add_argument("--delay", type=float, required=True)
+    command.add_argument("--hold", nargs=2, metavar=("H1", "H2"),
+                         help="hold nodes, adds the THD of H1 - H2")
 
     # feedthrough
     command = commands.add_parser("feedthrough", help="hold feedthrough")

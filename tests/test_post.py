@@ -75,18 +75,38 @@ def track_hold(held, periods):
             "v(vout)": np.interp(grid, out_t, out_v)}
 
 
-def thd_record(path, skip=8, samples=64, cycles=31):
+def thd_columns(skip, samples, cycles):
     held = np.full(skip + samples + 1, 1.7)
     phase = 2 * np.pi * cycles * np.arange(samples) / samples + 0.2
     held[skip:skip + samples] = 0.9 + 0.8 * (np.sin(phase)
                                              + 10 ** -2.5 * np.sin(2 * phase + 0.3)
                                              + 10 ** -3 * np.sin(3 * phase + 1.1))
-    write_wrdata(path, track_hold(held, skip + samples + 1))
+    return track_hold(held, skip + samples + 1)
+
+
+def thd_record(path, skip=8, samples=64, cycles=31):
+    write_wrdata(path, thd_columns(skip, samples, cycles))
 
 
 THD_ARGS = ["thd", "--file", "thd.dat", "--clk", "clk", "--out", "vout",
             "--skip", "8", "--samples", "64", "--cycles", "31", "--delay", "40e-9"]
 THD_EXPECTED = 10 * math.log10(10 ** -5 + 10 ** -6)
+
+
+def hold_record(path, skip=8, samples=64, cycles=31):
+    """THD record with hold nodes: H1 - H2 is 1.5 sin + 0.015 sin2 - 0.0075 sin3."""
+    columns = thd_columns(skip, samples, cycles)
+    phase = 2 * np.pi * cycles * np.arange(samples) / samples + 0.2
+    periods = skip + samples + 1
+    for name, wave in (("h1", np.sin(phase) + 0.015 * np.sin(2 * phase + 0.3)),
+                       ("h2", -0.5 * np.sin(phase) + 0.0075 * np.sin(3 * phase + 1.1))):
+        held = np.full(periods, 0.45)
+        held[skip:skip + samples] = 0.45 + 0.1 * wave
+        columns[f"v({name})"] = track_hold(held, periods)["v(vout)"]
+    write_wrdata(path, columns)
+
+
+HOLD_EXPECTED = 20 * math.log10(math.hypot(0.015, 0.0075) / 1.5)
 
 
 # ---------------------------------------------------------------- thd
@@ -108,6 +128,26 @@ def test_thd_supply_from_environment(tmp_path):
 def test_thd_without_supply(tmp_path):
     thd_record(tmp_path / "thd.dat")
     assert "SIGNOFF_VDD" in failed(post(tmp_path, *THD_ARGS))
+
+
+@pytest.mark.parametrize("order", [("h1", "h2"), ("h2", "h1")])
+def test_thd_hold(tmp_path, order):
+    hold_record(tmp_path / "thd.dat")
+    result = figures(post(tmp_path, *THD_ARGS, "--vdd", "1.8", "--hold", *order))
+    assert sorted(result) == ["thd_dbc", "thd_hold_dbc", "thd_samples"]
+    assert result["thd_dbc"] == pytest.approx(THD_EXPECTED, abs=0.1)
+    assert result["thd_hold_dbc"] == pytest.approx(HOLD_EXPECTED, abs=0.1)
+
+
+def test_thd_hold_missing_column(tmp_path):
+    thd_record(tmp_path / "thd.dat")
+    assert "no vector 'h2'" in failed(post(tmp_path, *THD_ARGS, "--vdd", "1.8",
+                                           "--hold", "vout", "h2"))
+
+
+def test_thd_hold_one_node(tmp_path):
+    hold_record(tmp_path / "thd.dat")
+    assert post(tmp_path, *THD_ARGS, "--vdd", "1.8", "--hold", "h1").returncode != 0
 
 
 def test_thd_too_few_edges(tmp_path):
