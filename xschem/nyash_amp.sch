@@ -55,12 +55,12 @@ C {lab_pin.sym} 20 480 0 0 {name=l24 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} -20 450 0 0 {name=l25 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 450 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {600 uA at the mirror density, so DB sits at DA} 40 485 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=ML L=1 W=300 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 450 0 0 {name=ML L=1 W=270 nf=30 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 320 420 0 0 {name=l27 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 320 480 0 0 {name=l28 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 280 450 0 0 {name=l29 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 320 450 0 0 {name=l30 sig_type=std_logic lab=VDD}
-T {600 uA, 2 uA/um as its PL diode} 340 485 0 0 0.15 0.15 {}
+T {570 uA: 10 % under 12 copies of MDL, which takes back the extra current of its larger drain voltage, so DB sits at DA} 340 485 0 0 0.15 0.15 {}
 T {compensation} 0 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 0 700 0 0 {name=RZ W=1.41 L=0.6 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 670 0 0 {name=l31 sig_type=std_logic lab=DB}
