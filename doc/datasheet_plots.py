@@ -61,16 +61,18 @@ def read_values(path):
 
 
 def spec_row(row):
-    for spec in tomllib.loads(LIMITS.read_text())["spec"]:
-        if spec["name"] == row:
-            return spec
-    raise PlotError(f"{LIMITS}: no row {row}")
+    """A row of the locked limits or, for an own row, of the configuration."""
+    for path in (LIMITS, CONFIG):
+        for spec in tomllib.loads(path.read_text()).get("spec", []):
+            if spec["name"] == row:
+                return spec
+    raise PlotError(f"{LIMITS} and {CONFIG}: no row {row}")
 
 
 def limit(row, bound):
     spec = spec_row(row)
     if bound not in spec:
-        raise PlotError(f"{LIMITS}: row {row} has no {bound} limit")
+        raise PlotError(f"row {row} has no {bound} limit")
     return float(spec[bound])
 
 
@@ -386,11 +388,44 @@ def feedthrough(out, record):
     save(chart, out, "datasheet_feedthrough.png", source)
 
 
+# ---------------------------------------------------------------- output noise
+
+def noise(out):
+    values = read_values(RUN / "values.csv")
+    ceiling = limit("output_noise", "max")
+    corner, _ = worst(values, "output_noise")
+    corners = ["tt"] if corner == "tt" else ["tt", corner]
+    folders = [RUN / "hold_noise" / name for name in corners]
+
+    chart, axes = new_chart()
+    for name, folder in zip(corners, folders):
+        data = read_wrdata(folder / "noise_density.dat", ["onoise_spectrum"], scale="frequency")
+        frequency, density = data["frequency"], data["onoise_spectrum"]
+        total = np.sqrt(np.trapezoid(density ** 2, frequency))
+        printed = listed(values, "output_noise", name)
+        # The density file holds 20 points a decade, so its own integral is
+        # only checked to 2 % against the figure that .noise integrated.
+        if abs(1e6 * total / printed - 1) > 0.02:
+            raise PlotError(f"{folder}: density integrates to {1e6 * total:.4g} uV, "
+                            f"values.csv holds {printed:g} uV")
+        axes.loglog(frequency, 1e9 * density, linewidth=1.2,
+                    label=f"{name}: {printed:.0f} uV rms")
+    axes.set_xlim(1e5, 1e10)
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("VOUT noise density in hold (nV/rtHz)")
+    axes.set_title(f"Output noise in hold, estimate from .noise (limit {ceiling:g} uV rms)",
+                   fontsize=10)
+    axes.grid(alpha=0.3, which="both")
+    axes.legend(loc="lower left", fontsize=8)
+    source = f"signoff run, hold_noise bench, {' and '.join(corners)}; {netlist_kind(folders)}"
+    save(chart, out, "datasheet_noise.png", source)
+
+
 # ---------------------------------------------------------------- command line
 
 def main():
     plots = {"spectrum": spectrum, "settling": settling, "trim": trim,
-             "feedthrough": feedthrough}
+             "feedthrough": feedthrough, "noise": noise}
     parser = argparse.ArgumentParser(description="Draw the datasheet curves into doc/.")
     parser.add_argument("plots", nargs="*", metavar="PLOT",
                         help=f"any of {', '.join(plots)} (default all)")

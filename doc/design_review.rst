@@ -318,3 +318,120 @@ the plan was changed, so no further review was held.
        transistors and on the model.
      - Rows ``feedthrough_target`` and ``model_feedthrough``; planted
        fault ``circuit_s3_narrow``.
+
+5. Review of the plan for noise, power-down and the drawn macro
+================================================================
+
+The plan was extended with a noise budget, a power-down mode and the drawing
+of every block, and was read once more with the specification and the
+measured noise split. The findings below were worked by hand. Where the
+cover is a part that is not built yet, the table says so, and the part
+stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R22
+     - The measured split at tt and at the worst corner (446 uV). Doubling
+       the Miller capacitor gave only 372 uV, because the noise of the
+       loads is referred through a low pair transconductance and a shelf
+       between 100 and 200 MHz remained.
+     - high
+     - Less degeneration (about 0.97 kohm), degenerated bleeders, a smaller
+       mirror current, input devices at L 1, CC 2.9 pF with RZ 0.42 kohm,
+       filters on NB and PL (``doc/failures.rst`` 5). The built macro gives
+       194 to 231 uV.
+     - Own row ``output_noise`` at every corner, with the split printed by
+       ``benches/hold_noise.sp``; stretch row ``model_sndr``;
+       ``make noise-split``.
+   * - R23
+     - A top-level VIN route beside VTRIM couples into a node that the
+       replica path does not protect, and no locked row sees the wiring
+       between blocks.
+     - high
+     - The assembled macro becomes the only drawn cell of the main
+       configuration; VTRIM is routed and shielded like the hold nodes.
+     - Not built yet: the assembled macro and its planted top-level fault
+       (``layout-macro`` in ``signoff/pending``).
+   * - R24
+     - Wake-up after power-down at ss_cold, with filtered bias lines that
+       recover only on their branch current.
+     - medium
+     - The filter capacitors keep their charge in power-down. NB (2 pF)
+       and PL (3 pF) now carry filters.
+     - Not built yet: the power-down mode and its row ``wake_time``
+       (``powerdown`` in ``signoff/pending``).
+   * - R25
+     - The first noise table's groups did not add up, used -66 dBc of
+       distortion where ss_hot measures -61.8 dBc, and gave the DAC 20 uV
+       where the kT/C of its filter gives about 36 uV at 105 C.
+     - medium
+     - The budget carries 35 uV for the DAC; the bench prints the DAC's
+       share (30 to 40 uV over the corners).
+     - Own row ``output_noise``; its figure ``noise_trim_uv``.
+   * - R26
+     - ff_hot with PD high: a minimum-length PMOS that is off with 1.98 V
+       across it leaks about 0.9 uA per 10 um, which a row at tt alone
+       cannot see.
+     - medium
+     - Devices that see the full supply in power-down are long or behind a
+       PD-gated header.
+     - Not built yet: rows ``pd_current`` and ``pd_current_corners``
+       (``powerdown`` in ``signoff/pending``).
+   * - R27
+     - ss_hot, 4.69 MHz full scale: the held difference H1 - H2 already has
+       -62.5 dBc, so the sampling front end, not the amplifier, sets the
+       1.8 dB margin of the thd row.
+     - medium
+     - One sizing change of the switches, kept only if every row holds
+       (``doc/failures.rst`` 1.14).
+     - Row ``thd`` at every corner; the thd bench prints
+       ``thd_hold_dbc``, the THD of H1 - H2 at the read.
+
+6. Review of the quieter amplifier
+==================================
+
+The changed amplifier and bias plan (sizes, currents, filters and the
+reasons for them) was given with the specification alone to a reviewer who
+had no part in it. The reviewer worked the cases by hand from the kit's model
+files and simulated nothing. Two faults were found, and the plan was fixed
+before the macro was signed off. The reviewer also recomputed the offset
+(7.7 mV at 3 sigma), the second harmonic of a 3-sigma part (-64 dBc), the
+start-up of the filtered lines (NB to 1 mV in 285 ns of the 400 ns that the
+benches allow) and the power (2.97 mW), and found them sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N5
+     - ss_cold at 1.62 V: the PL diode (regular threshold, about 1.33 V of
+       source-gate voltage) puts PL near 0.29 V, so the degenerated unit
+       MN3 under it has about 0.04 V across it and leaves saturation; ML
+       then runs near 565 uA. The first build measured PL at 0.33 V and ML
+       at 567 uA.
+     - medium
+     - MDL and ML are pfet_01v8_lvt at the same sizes; PL now sits at
+       0.78 V at ss_cold.
+     - ``make crossings`` records the operating points; rows ``settling``,
+       ``phase_margin_track`` and ``thd`` at ss_cold.
+   * - N6
+     - Fast NMOS at 105 C with resistors high (a crossing): DA near
+       0.48 V, 0.26 V across the bleeder resistors and about 0.2 V of
+       saturation voltage in a 20/1 unit leave almost no margin.
+     - low
+     - Bleeder units at 40/1 (saturation voltage 0.13 V hot); 0.09 V of
+       margin at that crossing as built.
+     - ``make crossings`` at ff_hot_hi and sf_hot; the DC loop gain that
+       ``benches/pm.sp`` prints.

@@ -183,6 +183,96 @@ keeps its original DAC (best figure 0.155 mV at ss_hot). The row
 ``vtrim_deviation`` stays in ``signoff/pending``, marked out of reach with
 these three records.
 
+The quieter amplifier of section 5 met the budget without any change to the
+DAC (0.045 mV at worst, ss_hot, on the schematic amplifier). With the
+degeneration resistor at about 0.97 kohm, the source of MB2 moves less after
+a late step, so the kick on VTRIM is smaller.
+
+1.14 Held-sample THD at the hot corners
+---------------------------------------
+With the first amplifier, THD was -61.8 dBc at ss_hot and -62.1 dBc at
+fs_hot against -69.9 dBc at tt. The thd bench now also prints the THD of H1 - H2 at the same reads
+(``thd_hold_dbc``), and the table below gives both on the extracted core.
+The hold difference alone is about as bad as the output at ss_hot, so the
+front end sets the distortion there. At fs_hot the amplifier adds a second
+harmonic of its own (about -71 dBc, in phase with the signal), and at ss_cold
+it takes back part of the front end's.
+
+The table gives the held-sample THD of the first amplifier and the
+switches as first drawn, in dBc, from ``signoff sim signoff/nyash.toml thd``
+at each corner.
+
+========  ==========  ==========
+Corner    VOUT        H1 - H2
+========  ==========  ==========
+tt        -69.9       -71.5
+ss_cold   -64.3       -62.4
+ss_hot    -61.8       -62.1
+ff_hot    -65.4       -66.3
+fs_hot    -62.1       -63.5
+========  ==========  ==========
+
+The second harmonic of H1 - H2 at ss_hot and fs_hot lies 80 to 95 deg from
+the signal's phase, so it comes from a tracking error through a time
+constant that depends on the input, not from signal-dependent charge
+injection, which would be in phase. A DC sweep of S1 alone gives 38 ohm at
+VIN 0.25 V and 83 ohm at 0.65 V at ss_hot (81 ohm at fs_hot), against 24
+and 38 ohm at tt. The PMOS half carries at most 1.3 % of the current at
+VIN 0.65 V at any corner, so a wider PMOS cannot flatten that rise, and only
+the NMOS width can shorten the spread. A schematic run with a third 10 um
+PMOS finger confirmed this (-62.3 dBc at ss_hot against -62.6 dBc for the
+schematic as built).
+
+1.14.1 S1, S2 and S3 at 1.5 times their width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The switches were drawn at 60/0.15 (nf 6) for the NMOS and 30/0.15 (nf 2)
+for the PMOS, with MD1 and MD2 at 30/0.15 (nf 3), and the H1 stub was
+lengthened to 23.5 um to balance the hold nodes again. The quadrature term
+fell as expected (by 3 dB at ss_hot), and THD went to -68.9, -61.4, -64.5,
+-65.9 and -63.9 dBc (H1 - H2 -68.6, -61.0, -64.4, -67.2 and -66.3 dBc) at
+tt, ss_cold, ss_hot, ff_hot and fs_hot. At ss_cold and tt a new error in
+phase with the signal appeared, a bow of about 0.3 mV in the held
+difference, so the worst corner moved from ss_hot to ss_cold and became
+worse. The larger gate loads slowed TRK_B more than TRK (TRK_B after TRK by
+13 to 22 ps at the switches, against 4 to 10 ps), and the charge that S1
+leaves on H1 then differs from what the half-size dummy takes back by an
+amount that depends on the input. Hold feedthrough rose to -82.7 dB at
+fs_hot.
+
+1.14.2 S1, S2 and S3 at 1.25 times their width
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A width between the two was chosen to balance the falling tracking error
+against the growing in-phase error, after schematic runs at ss_cold and
+ss_hot gave -63.7 and -64.2 dBc for it: 50/0.15 (nf 4) for the NMOS and
+25/0.15 (nf 2) for the PMOS, with MD1 and MD2 at 25/0.15 (nf 2), so every
+finger is 12.5 um wide, and the H1 stub at 19.5 um. THD is -70.4, -64.8,
+-63.4, -63.3 and -62.6 dBc (H1 - H2 -72.4, -63.1, -63.8, -64.1 and
+-64.8 dBc) at tt, ss_cold, ss_hot, ff_hot and fs_hot. The worst corner
+improved from -61.8 to -62.6 dBc, but -63 dBc is missed at fs_hot, where
+the hold difference meets it and the amplifier's own second harmonic (about
+-71 dBc, in phase) adds to that of H1 - H2. ff_hot lost 2.1 dB to an
+in-phase bow of the held difference. Hold feedthrough is -86.1 dB at
+fs_hot and the core's coupling row -86.1 dB.
+
+The two attempts show that switch width alone trades the tracking error
+against the charge error and the TRK_B timing, and does not reach -63 dBc at
+every corner. Figures of both attempts come from ``signoff sim
+signoff/nyash.toml thd feedthrough function settle noise`` at the five
+corners without mismatch, on the extracted core.
+
+1.14.3 The wider switches with the quieter amplifier
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Attempts 1.14.1 and 1.14.2 were run with the first amplifier. With the
+amplifier of section 5 and the switches of 1.14.2, a whole ``make signoff``
+gave THD of -69.2, -63.9, -63.2, -62.2 and -59.7 dBc (H1 - H2 -70.6, -63.2,
+-63.5, -63.1 and -64.3 dBc) at tt, ss_cold, ss_hot, ff_hot and fs_hot, which
+misses the thd row at fs_hot. The held difference alone stays near
+-64 dBc there, so the amplifier adds the rest: its less degenerated pairs
+turn the in-phase bow of the held levels that the wider switches leave into
+a second harmonic of their own. The wider switches were therefore not kept,
+and S1, S2 and S3 stay at 40/0.15 and 20/0.15 with the dummies at 20/0.15.
+The split stays in the thd bench (``thd_hold_dbc``).
+
 2. Benches
 ==========
 
@@ -316,3 +406,102 @@ MO (123 uV) lead, because their drain currents are referred to the input
 through the degenerated pairs. No repair was tried here. Lower-noise
 bleeders (longer, at a larger overdrive) and a narrower noise bandwidth are
 the first levers, and both move the loop gain and settling.
+
+5. Output noise
+===============
+
+Figures in this section come from ``.noise`` of the held state (the
+``hold_noise`` bench, 100 kHz to 10 GHz), an estimate because ngspice has
+no periodic noise analysis, with the core extracted and the other blocks as
+schematics. Each variant was a copy of the netlists with one group of
+changes, run by ``signoff sim`` with the hold_noise, pm and settle benches;
+the split is by the groups that ``nyash/noise.py`` prints (input, loads,
+second stage, bias, trim).
+
+5.1 A noise shelf above the loop bandwidth
+------------------------------------------
+The first amplifier gave 404 uV at tt and 400 to 446 uV over the corners,
+split 208 (input), 291 (loads), 154 (second stage), 104 (bias) and 32 uV
+(trim). The density was 32 nV per root hertz to 20 MHz, and 258 uV of the
+total lay between 100 and 200 MHz. The loop gain crossed 0 dB at 44 MHz with
+82 deg of margin but fell only to -5.8 dB at 126 MHz, where its phase was
+already -137 deg, so the closed loop peaked by 4 dB near 160 MHz. Two zeros
+near 100 MHz held the gain up: the RZ zero (RZ about 1.09 kohm) and the
+tail-node capacitance, which bypasses the degeneration resistor. At low
+frequency the loads set 27 of the 32 nV, because their current noise is
+referred to the input through a pair transconductance of only 0.61 mS.
+
+5.2 Smaller nulling resistor
+----------------------------
+RZ at 0.74 kohm gave 357 uV at tt and RZ at 0.56 kohm 340 uV, but the
+track margin fell to 61 deg at fs_hot. The loads (258 uV) were untouched.
+
+5.3 Degenerated bleeders and a smaller mirror
+---------------------------------------------
+Each bleeder became seven units of an NMOS over a 4.4 kohm res_high_po, so
+0.22 V across the resistors sets the current and the noise is close to
+that of 630 ohm, and the mirror's share fell from 100 to 40 uA. The loads
+fell to 175 uV and the total to 303 uV at tt. Two faults came with it. The
+mirror was starved to 31 uA at ss_cold, where the tails give 186 uA each
+against 341 uA of bleeder. The NB diode, now a unit over its resistor, had
+4.6 kohm of output resistance against 10 pF of bleeder gates (192/2), so
+the kick of an input step decayed with 46 ns and the first settling edge at
+ss_cold missed by 0.40 mV. The bleeders are now at L 1 (140/1, a quarter of
+the gate), and the tails run 5 % higher (MN2 10.5/2), which leaves the
+mirror 52 to 80 uA.
+
+5.4 Half the output-stage current
+---------------------------------
+MO at 300 uA gave 283 to 292 uV at tt, but the margin fell to 52 to 56 deg
+at ff_hot and fs_hot. Degenerating ML as well starved its reference: the
+NMOS unit that feeds PL left saturation at ss_cold (PL at 0.185 V), and ML
+ran at 332 uA. MO stays at 600 uA.
+
+5.5 Lower degeneration and a larger CC
+--------------------------------------
+The degeneration resistor at L 3 (about 0.97 kohm against 1.98 kohm)
+raised the pair transconductance to 0.87 mS and cut the tail noise, which
+reaches the output as the tail current times half the resistor. With CC at
+3.2 pF, RZ at 0.51 kohm and a 3 pF filter on PL, the total was 220 uV at
+tt but 245 uV at ff_hot, and the loop bandwidth fell to 26 to 31 MHz at the
+slow corners, where the late step missed the settling row by 0.36 mV at
+ss_hot. With CC at 2.3 pF the bandwidth was back and settling met, but the
+noise rose to 266 to 290 uV at ff_hot and fs_hot with 55 to 57 deg of margin.
+The gain margin, not the crossover, was short: the input devices (160/1.7)
+put a pole near 150 MHz at each tail node.
+
+5.6 Shorter input devices
+-------------------------
+The input devices at L 1 (160/1, 160 um2, above the 110 um2 that the offset
+budget needs) move the tail-node pole up by about 2.5 times. With CC at
+2.9 pF and RZ at 0.42 kohm, the margin is 70 to 84 deg, the loop bandwidth
+33 to 47 MHz, and the output noise 192 to 230 uV over the corners, split at
+tt 112 (input), 113 (loads), 115 (second stage), 41 (bias) and 32 uV (trim).
+Filters on NB (5 kohm and 2 pF) and PL (3 pF) take the bias share from 96
+to 41 uV.
+
+5.7 PL reference out of saturation at ss_cold
+---------------------------------------------
+A reading of the changed plan found that the regular-threshold PL diode
+needs about 1.33 V at ss_cold and 1.62 V, which leaves the degenerated unit
+MN3 under it about 0.04 V. The first build measured PL at 0.33 V and ML at
+567 uA instead of 600 uA there. MDL and ML are now pfet_01v8_lvt at the same
+sizes, and PL sits at 0.78 V at ss_cold. The same reading found the bleeder
+units at 20/1 with little margin at the fast and hot crossing with resistors
+high (0.22 V across a unit with 0.17 V of saturation voltage), so each unit
+is now 40/1 (0.13 V hot). With both changes the output noise is 194 to
+231 uV, the margin 71 to 85 deg, and the settling error at most 0.1 mV. The
+function bench prints both headroom figures (``bleeder_vds_low_mv``,
+``bleeder_vds_high_mv`` and ``pl_unit_vds_mv``).
+
+5.8 DB off DA with the low-threshold output source
+--------------------------------------------------
+With ML as pfet_01v8_lvt at 12 copies of MDL, the whole ``make signoff``
+gave -59.8 dBc of THD at fs_hot, against -62.6 dBc with the regular-threshold
+pair, while H1 - H2 stayed at -63.2 dBc. The low-threshold ML at about 1.1 V
+of drain voltage carried 637 uA instead of 600 uA (channel-length modulation
+against its diode at 0.8 V), so MO ran above the mirror's density and DB sat
+4 to 6 mV above DA at mid-scale (15 mV at ss_cold), which turns into an
+even-order error (1.3 and 1.8). ML at 285/1 gave -61.5 dBc at fs_hot, and
+ML at 270/1 (570 uA) gives -62.7 dBc there, with the worst corner at ss_hot
+(-62.0 dBc). This is the design as built.
