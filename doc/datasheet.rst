@@ -33,14 +33,17 @@ not depend on the amplifier's transconductance.
     CLK ──[non-overlap driver]── TRK, TRK_B, HOLD
     IBIAS ──[bias]── PB, PL, NB
 
-The two input pairs (pfet_01v8_lvt, 160/1.7 um) have split tails with a
-res_high_po resistor between their sources, which keeps their
-transconductance flat over the 0.2 V that they take. Long NMOS bleeders
-carry three quarters of the pair current, so the mirror's mismatch current
-is small. The second stage is an NMOS common-source device with Miller
-compensation and a nulling resistor. The sampling core (switches,
-capacitors, charge-cancelling dummies, pairs, tails and degeneration) is
-drawn in common centroid.
+The two input pairs (pfet_01v8_lvt, 160/1 um) have split tails with a
+res_high_po resistor of about 1 kohm between their sources, which keeps
+their transconductance flat over the 0.2 V that they take without a DC drop.
+Degenerated NMOS bleeders (seven 40/1 units over 4.4 kohm each) carry 350 of
+the 410 uA on each mirror node, so the mirror's mismatch current and the
+noise of the loads are small. The second stage is an NMOS common-source
+device with Miller compensation (2.9 pF) and a nulling resistor (about
+0.42 kohm). The bias lines that feed the bleeders (NB) and the output source
+(PL) are filtered, because each is copied 7 to 12 times into the signal
+path. The sampling core (switches, capacitors, charge-cancelling dummies,
+pairs, tails and degeneration) is drawn in common centroid.
 
 2. Pins
 =======
@@ -150,7 +153,8 @@ same extracted macro at the same corner. The runs are these.
      - Command
      - Conditions
    * - S
-     - ``make signoff`` (``signoff run signoff/nyash.toml``), as in CI
+     - ``make signoff`` (``signoff run signoff/nyash.toml``) in CI's
+       ``.ci/run``, fresh clone of commit 02eac6f
      - tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C); ss_hot (1.62 V, 105 C);
        ff_hot (1.98 V, 105 C); fs_hot (1.62 V, 105 C); res and cap high
        at ss, low at ff and fs
@@ -190,145 +194,153 @@ periodic noise analysis.
      - Status
    * - Held error over the input range, 40 ns into hold
      - 15 mV
-     - 2.95 mV
-     - 3.19 mV (ff_hot)
+     - 3.10 mV
+     - 3.50 mV (ff_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, 5 MHz full scale
      - -60 dB
-     - -92.6 dB
-     - -90.0 dB (fs_hot)
+     - -90.4 dB
+     - -87.5 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, stretch goal
      - -70 dB
-     - -92.6 dB
-     - -90.0 dB (fs_hot)
+     - -90.4 dB
+     - -87.5 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, cancellation target (own)
      - -80 dB
-     - -92.6 dB
-     - -90.0 dB (fs_hot)
+     - -90.4 dB
+     - -87.5 dB (fs_hot)
      - extracted
      - S
      - met
    * - Held-sample THD, 4.84 MHz full scale
      - -60 dBc
-     - -69.9 dBc
-     - -61.8 dBc (ss_hot)
+     - -69.2 dBc
+     - -62.0 dB (ss_hot)c
      - extracted
      - S
      - met
    * - Held-sample THD, 8 mismatch samples (own)
      - -60 dBc
-     - -70.3 to -68.0 dBc
+     - -69.3 to -65.6 dBc
      -
      - extracted
      - S
      - met
    * - Held-sample THD, 30 mismatch samples
      - -60 dBc
-     - -70.4 to -67.7 dBc
+     - -69.3 to -63.7 dBc
      -
      - extracted
      - M
      - met
    * - Settling 40 ns after hold, late full-scale step
      - 0.25 mV
-     - 0.035 mV
-     - 0.127 mV (ss_cold)
+     - 0.023 mV
+     - 0.096 mV (fs_hot)
      - extracted
      - S
      - met
    * - VTRIM deviation at the read (own)
      - 0.05 mV
-     - 0.057 mV
-     - 0.155 mV (ss_hot)
+     - 0.020 mV
+     - 0.045 mV (ss_hot)
      - extracted
      - S
-     - missed, out of reach
+     - met
    * - Offset before trim, mean +/- 3 sigma, 30 samples
      - +/-15 mV
-     - -6.6 to 10.2 mV
+     - -6.46 to 6.46 mV
      -
      - extracted
      - S
      - met
    * - Offset after trim, 1.62 to 1.98 V and 0 to 105 C, 20 samples
      - 1.5 mV
-     - 0.74 mV worst
+     - 0.769 mV worst
      -
      - extracted
      - S
      - met
    * - Phase margin in track, 2 pF
      - 60 deg
-     - 81.8 deg
-     - 68.3 deg (fs_hot)
+     - 78.5 deg
+     - 69.3 deg (fs_hot)
      - extracted
      - S
      - met
    * - Phase margin in hold, 2 pF
      - 60 deg
-     - 82.2 deg
-     - 70.4 deg (ff_hot)
+     - 79.3 deg
+     - 71.6 deg (ff_hot)
      - extracted
      - S
      - met
    * - Power at 10 MS/s
      - 3.6 mW
-     - 2.88 mW
+     - 2.91 mW
      -
      - extracted
      - S
      - met
    * - kT/C noise of both samples at 105 C (estimate)
      - 100 uV
-     - 81.6 uV
-     - 86.1 uV (fs_hot)
+     - 77.9 uV
+     - 82.3 uV (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Output noise in hold, 100 kHz to 10 GHz (own, estimate)
+     - 250 uV
+     - 202 uV
+     - 229 uV (ff_hot)
      - extracted
      - S
      - met
    * - Core hold coupling, H1 - H2 per VIN (own)
      - -60 dB
-     - -92.3 dB
-     - -90.0 dB (fs_hot)
+     - -90.5 dB
+     - -88.0 dB (fs_hot)
      - extracted
      - K
      - met
    * - Model against transistor feedthrough
      - 2 dB
-     - 0.27 dB
-     - 0.61 dB (ff_hot)
+     - 0.250 dB
+     - 0.653 dB (ff_hot)
      - model
      - S
      - met
    * - Model feedthrough, cancellation target (own)
      - -80 dB
-     - -92.3 dB
-     - -89.6 dB (fs_hot)
+     - -90.1 dB
+     - -87.1 dB (fs_hot)
      - model
      - S
      - met
    * - Model SNDR, 4.84 MHz full scale, stretch goal
      - 58 dB
-     - 50.9 dB
-     - 49.8 dB (ss_hot)
+     - 56.5 dB
+     - 54.9 dB (fs_hot)
      - model
      - S
      - missed
 
-The VTRIM deviation is an own budget that three attempts showed to be out
-of reach without losing the settling row, because VTRIM takes back part of
-the output's settling tail. The model's SNDR is set by the output noise in
-hold (section 7.2). At the crossings of run X every row above is met
-except the VTRIM deviation (0.052 to 0.139 mV), with the worst THD
--63.5 dBc, settling 0.077 mV and phase margin 72 deg, all at ss with res
-and cap low, and a core coupling of -90.3 dB.
+The output noise is split by ``benches/hold_noise.sp`` into the groups of
+the budget. At tt the input devices, tails and degeneration give
+111 uV, the loads at DA and DB 114 uV,
+the second stage with its compensation 112 uV, the bias
+lines 42 uV and the trim DAC 32 uV
+(``make noise-split`` records every corner). The model's SNDR is set by
+that noise, the kT/C noise and the distortion, and stays about 2 dB short
+of the 58 dB stretch goal (section 7.2). @@crossings@@
 
 4.3 Own rows of the switch driver and DAC
 -----------------------------------------
@@ -354,7 +366,7 @@ other figures at every corner of run S, on the schematic of those blocks.
      - ff_hot at 0 C
    * - TRK fall, 10 to 90 %, at S1 and S2
      - 50 ps
-     - 26.7 ps
+     - 26.8 ps
      - ss_hot
    * - TRK to TRK_B crossing
      - 50 ps
@@ -477,11 +489,11 @@ corner of run S.
      - 25.3
      - 44.9
    * - C11, C22 (pF)
+     - 2.07, 2.11
+     - 2.28, 2.31
      - 2.28, 2.32
-     - 2.49, 2.53
-     - 2.49, 2.53
-     - 2.10, 2.13
-     - 2.15, 2.19
+     - 1.89, 1.92
+     - 1.93, 1.97
    * - VIN onto H1, H2 (fF, extracted)
      - 4.41, 4.42
      - 4.41, 4.42
@@ -489,74 +501,75 @@ corner of run S.
      - 4.41, 4.42
      - 4.41, 4.42
    * - A_cm at 5 MHz (dB)
-     - -54.5
-     - -50.5
-     - -50.4
-     - -53.4
+     - -55.0
      - -52.3
+     - -51.6
+     - -54.1
+     - -51.6
    * - Pedestal at mid-scale (mV)
-     - 1.11
-     - 0.36
-     - 0.53
-     - 1.45
-     - 0.80
+     - 1.25
+     - 0.46
+     - 0.63
+     - 1.66
+     - 0.95
    * - kT/C noise (uV rms, estimate)
-     - 72.8
-     - 65.3
-     - 77.3
-     - 85.9
-     - 86.1
+     - 69.3
+     - 62.4
+     - 73.8
+     - 82.1
+     - 82.3
    * - Output noise in hold (uV rms, estimate)
-     - 404
-     - 400
-     - 446
-     - 431
-     - 425
+     - 202
+     - 191
+     - 220
+     - 229
+     - 226
    * - Feedthrough, model / transistors (dB)
-     - -92.3 / -92.6
-     - -93.2 / -93.4
-     - -93.0 / -93.2
-     - -91.3 / -91.9
-     - -89.6 / -90.0
+     - -90.1 / -90.4
+     - -91.2 / -91.3
+     - -90.9 / -91.2
+     - -88.9 / -89.6
+     - -87.1 / -87.5
    * - THD, model, without noise (dBc)
-     - -72.8
-     - -63.0
-     - -61.7
-     - -68.6
-     - -62.3
+     - -73.3
+     - -63.8
+     - -62.5
+     - -69.7
+     - -63.7
    * - THD, transistors (dBc)
-     - -69.9
-     - -64.3
-     - -61.8
-     - -65.4
-     - -62.1
+     - -69.2
+     - -62.9
+     - -62.0
+     - -66.0
+     - -62.7
    * - SNDR, model (dB)
-     - 50.9
-     - 50.7
-     - 49.8
-     - 50.3
-     - 50.2
+     - 56.5
+     - 56.3
+     - 55.0
+     - 55.3
+     - 54.9
 
-The output noise in hold is about 32 nV per root hertz, flat to 100 MHz,
-and is led by the bleeders, the mirror and the second-stage device. It
-sets the model's SNDR near 50 dB, short of the 58 dB stretch goal. The
-kT/C noise here is the track-mode estimate at the corner's own temperature;
-the kT/C row of section 4.2 is read at 105 C.
+The output noise in hold is about 18 to 21 nV per root hertz up to the loop
+bandwidth and falls off above it (section 8). With the kT/C noise it sets
+the model's SNDR at 54.9 to 56.5 dB, about 2 dB short of the 58 dB stretch goal,
+because the input group alone (devices, split tails and degeneration) gives
+about 110 uV at tt, which the tail headroom at ss_cold and the 3.6 mW limit
+leave no room to lower. The kT/C noise here is the track-mode estimate at
+the corner's own temperature; the kT/C row of section 4.2 is read at 105 C.
 
 7.3 Long records
 ----------------
 
 ``make model-records`` sweeps the model's SNDR and THD over input frequency
 (0.5 to 5 MHz) and amplitude (0.02 to 0.2 V) at tt and at the corner of
-least SNDR (ss_hot), from 4096-sample records, and runs the transistor
+least SNDR (fs_hot), from 4096-sample records, and runs the transistor
 feedthrough beside the model's from 1 to 20 MHz. THD is taken from the
 same record without noise. At full scale the model's THD falls from
--86.2 dBc at 0.5 MHz to -72.5 dBc at 5.0 MHz at tt, and from -80.4 to
--61.5 dBc at ss_hot, where the switch time constant moves most with the
-input. SNDR stays within 0.3 dB of 50.9 dB (tt) and 49.9 dB (ss_hot) over
-frequency and falls 6 dB for each halving of the amplitude, as the noise
-sets it. The model's feedthrough is within 0.3 dB of the transistors' from
-1 to 20 MHz at tt (section 8). The results are in
+-83.5 dBc at 0.5 MHz to -73.1 dBc at 5.0 MHz at tt, and from -74.6 to
+-63.5 dBc at fs_hot. SNDR stays within 0.6 dB of 56.5 dB (tt) and 54.9 dB
+(fs_hot) over frequency and falls 6 dB for each halving of the amplitude,
+as the noise sets it. The model's feedthrough is within 0.3 dB of the
+transistors' from 1 to 20 MHz at tt (section 8). The results are in
 ``doc/records/model_sweep.txt`` and ``doc/records/feedthrough_sweep.txt``.
 
 8. Curves
@@ -573,6 +586,12 @@ sets it. The model's feedthrough is within 0.3 dB of the transistors' from
    Hold feedthrough against input frequency at tt, transistors beside the
    model. Made by ``doc/datasheet_plots.py`` from run R, extracted and
    model.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density in hold at tt and at the corner of most noise, an
+   estimate from ``.noise`` of the held state. Made by
+   ``doc/datasheet_plots.py`` from run S, extracted.
 
 .. figure:: datasheet_settling.png
 
@@ -591,8 +610,9 @@ the four input devices form a common-centroid quad in one n-well with
 their tails interleaved. Dummies close every row, and grounded metal shields
 the hold nodes and VTRIM from the VIN and clock routes. Run K gives zero DRC
 errors and an LVS match. In the extraction VIN couples 4.41 fF onto H1 and
-4.42 fF onto H2, and each hold node carries 193.4 fF of wiring. The other
-blocks are not drawn yet.
+4.42 fF onto H2, and H1 and H2 carry 182.4 and 182.8 fF of wiring. The
+input devices are 160/1 um and the degeneration resistors 1.41/3 um. The
+other blocks are not drawn yet.
 
 .. figure:: nyash_core_layout.png
 

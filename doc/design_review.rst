@@ -346,7 +346,7 @@ stands in ``signoff/pending``.
      - Less degeneration (about 0.97 kohm), degenerated bleeders, a smaller
        mirror current, input devices at L 1, CC 2.9 pF with RZ 0.42 kohm,
        filters on NB and PL (``doc/failures.rst`` 5). The built macro gives
-       194 to 231 uV.
+       191 to 229 uV.
      - Own row ``output_noise`` at every corner, with the split printed by
        ``benches/hold_noise.sp``; stretch row ``model_sndr``;
        ``make noise-split``.

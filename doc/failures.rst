@@ -407,6 +407,16 @@ through the degenerated pairs. No repair was tried here. Lower-noise
 bleeders (longer, at a larger overdrive) and a narrower noise bandwidth are
 the first levers, and both move the loop gain and settling.
 
+The quieter amplifier of section 5 raised the model's SNDR to 54.9 to
+56.5 dB (``make model-records``). The measured floor confirms that 58 dB is
+out of reach for this topology at the hot corners: at ss_hot the input group
+alone (devices, split tails and degeneration, 118.7 uV from
+``make noise-split``), the kT/C noise (73.8 uV) and the model's distortion
+(-62.5 dBc, 106 uV) add to 176 uV, which caps the SNDR at 58.1 dB even with
+a silent load, second stage, bias and DAC (58.3 dB at fs_hot). The input
+group is set by the tail headroom at ss_cold and the offset area of the
+input devices, and the distortion by the sampling switches (1.14).
+
 5. Output noise
 ===============
 
@@ -504,4 +514,9 @@ against its diode at 0.8 V), so MO ran above the mirror's density and DB sat
 4 to 6 mV above DA at mid-scale (15 mV at ss_cold), which turns into an
 even-order error (1.3 and 1.8). ML at 285/1 gave -61.5 dBc at fs_hot, and
 ML at 270/1 (570 uA) gives -62.7 dBc there, with the worst corner at ss_hot
-(-62.0 dBc). This is the design as built.
+(-62.0 dBc). This is the design as built. Its CI run (fresh clone of commit
+02eac6f) gives 191 to 229 uV of output noise in hold, split at tt into 111
+(input), 114 (loads), 112 (second stage), 42 (bias) and 32 uV (trim), THD of
+-62.0 dBc at worst (ss_hot), 0.096 mV of settling at worst (fs_hot), 69 deg
+of margin at worst and 2.91 mW at tt, and the model's SNDR is 54.9 to
+56.5 dB.

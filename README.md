@@ -21,11 +21,13 @@ output offset is trimmed by a 6-bit voltage DAC set from pins.
  IBIAS ──[bias]── PB to the split tails, PL to the output source, NB to the bleeders
 ```
 
-Each pair has split tails with a res_high_po resistor between the two
-sources, which keeps its transconductance flat over the 0.2 V that it
-takes. Long NMOS bleeders carry three quarters of the pair current, so the
-mirror's mismatch current is small, and half-size dummies on TRK_B take back
-the switch charge so that both hold nodes sit at the sampled level. The
+Each pair has split tails with a res_high_po resistor of about 1 kohm
+between the two sources, which keeps its transconductance flat over the
+0.2 V that it takes. Degenerated NMOS bleeders carry 350 of the 410 uA on
+each mirror node, so the mirror's mismatch current and the noise of the
+loads are small, and the filtered bias lines NB and PL keep their noise out
+of the output. Half-size dummies on TRK_B take back the switch charge so
+that both hold nodes sit at the sampled level. The
 sampling core (switches, capacitors, dummies, pairs, tails and resistors) is
 drawn in Magic in common centroid; every figure of the macro below is
 simulated with that core extracted (capacitance only, parallel fingers
@@ -34,58 +36,60 @@ merged by `nyash/merge.py`) and the other blocks as schematics.
 ## 1. Results
 
 The figures below come from one `signoff run signoff/nyash.toml` (through
-`make signoff`) at the five locked corners (tt; ss at 1.62 V, 0 and 105 C;
-ff at 1.98 V, 105 C; fs at 1.62 V, 105 C), and the core's own row from
-`signoff run signoff/nyash_core.toml` on Magic's extraction. Noise is an
-estimate from `.noise`, because ngspice has no periodic noise analysis. The
-table gives the typical figure, the worst over the corners, the limit and the
-view: "core extracted" means the macro with the drawn core extracted and the
-other blocks as schematics (sign-off labels these rows "on the schematic",
-because some blocks are schematics), and "model" the Python model with its
-parameters from block runs on that macro at the same corner. Rows marked own
-are the project's. `doc/datasheet.rst` gives every figure with its run.
+`make setup check` in `.ci/run`, fresh clone of commit 02eac6f) at the five locked corners (tt; ss at
+1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at 1.62 V, 105 C), and the
+core's own row from `signoff run signoff/nyash_core.toml` on Magic's
+extraction. Noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. The table gives the typical figure, the worst over
+the corners, the limit and the view: "core extracted" means the macro with
+the drawn core extracted and the other blocks as schematics (sign-off labels
+these rows "on the schematic", because some blocks are schematics), and
+"model" the Python model with its parameters from block runs on that macro
+at the same corner. Rows marked own are the project's. `doc/datasheet.rst`
+gives every figure with its run.
 
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
-| Held error over the input range | 2.95 mV | 3.19 mV (ff_hot) | 15 mV | met | core extracted |
-| Hold feedthrough, 5 MHz full scale | -92.6 dB | -90.0 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
-| Hold feedthrough, cancellation target (own) | -92.6 dB | -90.0 dB (fs_hot) | -80 dB | met | core extracted |
-| Held-sample THD, 4.84 MHz | -69.9 dBc | -61.8 dBc (ss_hot) | -60 dBc | met | core extracted |
-| Held-sample THD, 8 mismatch samples (own) | -70.3 to -68.0 dBc |  | -60 dBc | met | core extracted |
-| Settling 40 ns after hold | 0.035 mV | 0.127 mV (ss_cold) | 0.25 mV | met | core extracted |
-| Offset before trim, mean ± 3 sigma (30 samples) | -6.6 to 10.2 mV |  | ±15 mV | met | core extracted |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.74 mV worst |  | 1.5 mV | met | core extracted |
-| Phase margin, track / hold | 81.8 / 82.2 deg | 68.3 (fs_hot) / 70.4 deg (ff_hot) | 60 deg | met | core extracted |
-| Power | 2.88 mW |  | 3.6 mW | met | core extracted |
-| kT/C noise at 105 C (estimate from .noise) | 81.6 uV | 86.1 uV (fs_hot) | 100 uV | met | core extracted |
-| VTRIM deviation at the read (own) | 0.057 mV | 0.155 mV (ss_hot) | 0.05 mV | missed, out of reach | core extracted |
-| Core hold coupling, H1 - H2 (own, core alone) | -92.3 dB | -90.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
-| Model against transistor feedthrough | 0.27 dB | 0.61 dB (ff_hot) | 2 dB | met | model |
-| Model feedthrough, cancellation target (own) | -92.3 dB | -89.6 dB (fs_hot) | -80 dB | met | model |
-| Model SNDR, 4.84 MHz full scale (stretch) | 50.9 dB | 49.8 dB (ss_hot) | 58 dB | missed | model |
+| Held error over the input range | 3.10 mV | 3.50 mV (ff_hot) | 15 mV | met | core extracted |
+| Hold feedthrough, 5 MHz full scale | -90.4 dB | -87.5 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Hold feedthrough, cancellation target (own) | -90.4 dB | -87.5 dB (fs_hot) | -80 dB | met | core extracted |
+| Held-sample THD, 4.84 MHz | -69.2 dBc | -62.0 dB (ss_hot)c | -60 dBc | met | core extracted |
+| Held-sample THD, 8 mismatch samples (own) | -69.3 to -65.6 dBc |  | -60 dBc | met | core extracted |
+| Settling 40 ns after hold | 0.023 mV | 0.096 mV (fs_hot) | 0.25 mV | met | core extracted |
+| Offset before trim, mean ± 3 sigma (30 samples) | -6.46 to 6.46 mV |  | ±15 mV | met | core extracted |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.769 mV worst |  | 1.5 mV | met | core extracted |
+| Phase margin, track / hold | 78.5 / 79.3 deg | 69.3 (fs_hot) / 71.6 deg (ff_hot) | 60 deg | met | core extracted |
+| Power | 2.91 mW |  | 3.6 mW | met | core extracted |
+| kT/C noise at 105 C (estimate from .noise) | 77.9 uV | 82.3 uV (fs_hot) | 100 uV | met | core extracted |
+| Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 202 uV | 229 uV (ff_hot) | 250 uV | met | core extracted |
+| VTRIM deviation at the read (own) | 0.020 mV | 0.045 mV (ss_hot) | 0.05 mV | met | core extracted |
+| Core hold coupling, H1 - H2 (own, core alone) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
+| Model against transistor feedthrough | 0.250 dB | 0.653 dB (ff_hot) | 2 dB | met | model |
+| Model feedthrough, cancellation target (own) | -90.1 dB | -87.1 dB (fs_hot) | -80 dB | met | model |
+| Model SNDR, 4.84 MHz full scale (stretch) | 56.5 dB | 54.9 dB (fs_hot) | 58 dB | missed | model |
 
-Rows that are not met stand in `signoff/pending` with their reasons, and CI
-prints that list. The VTRIM deviation is an own budget that three recorded
-attempts showed to be out of reach without losing the settling row
-(`doc/failures.rst` 1.13). The model's SNDR is set by 400 to 446 uV rms of
-output noise in hold (estimate from `.noise`), five times the plan's
-amplifier budget (`doc/failures.rst` 4.5). The core passes DRC with zero
-errors and matches its schematic in LVS; VIN couples 4.41 fF onto H1 and
-4.42 fF onto H2 in the extraction. Three planted faults are caught in CI:
-`circuit_rz_long` (settling), `circuit_s3_narrow` (a replica switch of half
-width, caught on the transistors and on the model's own feedthrough
-estimate) and `layout_s1_contacts` (the core's coupling row).
+Every row of the specification and every own row is met at the five
+corners. `signoff/pending`, which CI prints, lists the parts of the plan
+that are not built yet (power-down and the drawing of the other blocks and
+of the macro). The output noise in hold fell from 400 to 446 uV to
+191 to 229 uV over the corners (estimate from `.noise`):
+degenerated bleeders, less degeneration of the pairs, input devices at L 1
+with a larger Miller capacitor and a smaller nulling resistor, and filters
+on NB and PL (`doc/failures.rst` 5). The model's SNDR rose from about 50 dB
+to 54.9 to 56.5 dB, still short of the 58 dB stretch goal. The core
+passes DRC with zero errors and matches its schematic in LVS; VIN couples
+4.41 fF onto H1 and 4.42 fF onto H2 in the extraction. Three planted faults
+are caught in CI: `circuit_rz_long` (settling), `circuit_s3_narrow` (a
+replica switch of half width, caught on the transistors and on the model's
+own feedthrough estimate) and `layout_s1_contacts` (the core's coupling
+row).
 
 Runs outside CI are recorded in `doc/records/` with the command that made
-them. The 30-sample mismatch THD (`make thd-mismatch`, core extracted) gives
--70.4 to -67.7 dBc. Each block's shortest benches at the crossings of the
-specification's ranges (`make crossings`: ss at 1.62 V and 0 C with res and
-cap low, ff at 1.62 V and 105 C with res and cap high, sf at 1.62 V and
-105 C, fs at 1.98 V and 0 C) meet every row there but `vtrim_deviation`
-(worst THD -63.5 dBc, settling 0.077 mV, phase margin 72 deg, core coupling
--90.3 dB). `make model-records` sweeps the model's SNDR and THD over
-frequency and amplitude and puts the transistor feedthrough beside the
-model's from 1 to 20 MHz.
+them. `make noise-split` records the output noise and its split at every
+corner. The 30-sample mismatch THD (`make thd-mismatch`, core extracted)
+gives -69.3 to -63.7 dBc. @@crossings_readme@@ `make model-records` sweeps
+the model's SNDR and THD over frequency and amplitude and puts the
+transistor feedthrough beside the model's from 1 to 20 MHz.
 
 ## 2. Getting started
 
@@ -97,15 +101,18 @@ commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup function` | installs the Python packages, netlists the cells and runs the function bench at tt |
+| `make setup function` | installs the Python packages, netlists the cells, draws and extracts the core, and runs the function bench at tt |
 | `make setup check` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
 
-`make trim` runs the production trim on the typical netlist as the tester
-would and records the chosen code in `runs/trim.txt`. `make thd-mismatch`,
-`make crossings`, `make vtrim-attempts` and `make model-records` write the
-long records in `doc/records/`, and `make plots` draws the datasheet's curves from the last
-`make signoff` and `make model-records`. `.ci/run` installs the Debian
-packages that the Makefile uses and calls `make setup check`.
+`make trim` runs the production trim on the typical netlists (the core
+extracted, as in sign-off) as the tester would and records the chosen code
+in `runs/trim.txt`. `make thd-mismatch`, `make crossings`,
+`make vtrim-attempts`, `make noise-split` and `make model-records` write the
+long records in `doc/records/`, and each fails if a simulation fails.
+`make plots` draws the datasheet's curves from the last `make signoff` and
+`make model-records`. `.ci/run` installs the Debian packages that the
+Makefile uses, runs `make setup function` and then `make setup check`, so a
+README command that fails on a fresh clone fails CI.
 
 ## 3. Layout of the repository
 
@@ -115,19 +122,23 @@ packages that the Makefile uses and calls `make setup check`.
 | `spice/nyash_th.spice` | the macro's top level |
 | `layout/nyash_core.tcl` | the core's Magic script (`make layout` builds it into `build/`) |
 | `benches/` | ngspice decks, one per bench, the model's block decks in `benches/model/`, the shared sources and the configurations of the long records |
-| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the production trim tester, the finger merge of the extraction and the record writer |
+| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the hold-noise split by device group (`noise.py`), the production trim tester, the finger merge of the extraction and the record writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its curves and their generators, plan review table, design failures and records of long runs |
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit 858ba4b, with an empty HOME and nothing
-beside the clone, took 23 min 35 s of wall time and 145 CPU minutes on 8
-cores. It passed the 168 unit tests and ended `SIGNOFF OPEN` for the macro
-(23 of 24 spec items, the open one `vtrim_deviation`, out of reach; 3 of 3
-faults caught) and `SIGNOFF PASS` for the core. With the core extracted and
-its fingers merged, a THD run costs about 4 minutes and the model bench about
-1.5 minutes at each corner; the whole 30-sample mismatch THD takes
-14 minutes and `make model-records` about 10 minutes on 8 cores. Sign-off
-spreads the corners and the samples of the mismatch rows over the cores.
+`.ci/run` in a fresh clone of commit 02eac6f, with an empty HOME and nothing
+beside the clone, took 35 min 44 s of wall time and 175 CPU minutes on 8
+cores. The 30-sample mismatch THD and the model records (about 200 CPU
+minutes together) ran beside it for most of that time, so the wall time was
+not measured alone; at the 8 cores' full use the same 175 CPU minutes take
+about 25 minutes, as the previous clean run did with 145 CPU minutes in
+23 min 35 s. It ran `make setup function` and the 211 unit tests, and ended
+`SIGNOFF PASS` for the macro (25 of 25 spec items, 3 of 3 faults caught) and
+for the core. With the core extracted and its fingers merged, a THD run
+costs about 4 minutes and the model bench about 1.5 minutes at each corner;
+the whole 30-sample mismatch THD takes about 14 minutes and
+`make model-records` about 10 minutes on 8 cores. Sign-off spreads the
+corners and the samples of the mismatch rows over the cores.
