@@ -340,7 +340,11 @@ the second stage with its compensation 112 uV, the bias
 lines 42 uV and the trim DAC 32 uV
 (``make noise-split`` records every corner). The model's SNDR is set by
 that noise, the kT/C noise and the distortion, and stays about 2 dB short
-of the 58 dB stretch goal (section 7.2). @@crossings@@
+of the 58 dB stretch goal (section 7.2). At the crossings of run X every row above is met, with the worst THD
+-63.0 dBc, settling 0.042 mV and phase margin 70.5 deg, all at ss with res
+and cap low, a VTRIM deviation of 0.041 mV and a core coupling of -88.2 dB.
+The bleeder units keep 83 mV above their saturation voltage at the fast and
+hot crossing with resistors high, where DA is lowest.
 
 4.3 Own rows of the switch driver and DAC
 -----------------------------------------

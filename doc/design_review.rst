@@ -431,7 +431,7 @@ benches allow) and the power (2.97 mW), and found them sound.
        0.48 V, 0.26 V across the bleeder resistors and about 0.2 V of
        saturation voltage in a 20/1 unit leave almost no margin.
      - low
-     - Bleeder units at 40/1 (saturation voltage 0.13 V hot); 0.09 V of
+     - Bleeder units at 40/1 (saturation voltage 0.13 V hot); 0.08 V of
        margin at that crossing as built.
      - ``make crossings`` at ff_hot_hi and sf_hot; the DC loop gain that
        ``benches/pm.sp`` prints.
