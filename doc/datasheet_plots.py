@@ -91,6 +91,13 @@ def worst(values, row):
     return pick(values[row], key=lambda item: item[1])
 
 
+def typical_and_worst(values, row, bench):
+    """tt and the row's worst corner, if another, with their run folders."""
+    corner, _ = worst(values, row)
+    corners = ["tt"] if corner == "tt" else ["tt", corner]
+    return corners, [RUN / bench / name for name in corners]
+
+
 def post_arguments(bench):
     """The bench's first post command in the configuration, parsed by nyash.post."""
     for entry in tomllib.loads(CONFIG.read_text())["bench"]:
@@ -169,9 +176,7 @@ def save(chart, out, name, source):
 def spectrum(out):
     values = read_values(RUN / "values.csv")
     args = post_arguments("thd")
-    corner, _ = worst(values, "thd")
-    corners = ["tt"] if corner == "tt" else ["tt", corner]
-    folders = [RUN / "thd" / name for name in corners]
+    corners, folders = typical_and_worst(values, "thd", "thd")
 
     chart, axes = new_chart()
     shift = 0.03 * (np.arange(len(corners)) - (len(corners) - 1) / 2)
@@ -220,9 +225,7 @@ def settling(out):
     values = read_values(RUN / "values.csv")
     args = post_arguments("settle")
     band = limit("settling", "max")
-    corner, _ = worst(values, "settling")
-    corners = ["tt"] if corner == "tt" else ["tt", corner]
-    folders = [RUN / "settle" / name for name in corners]
+    corners, folders = typical_and_worst(values, "settling", "settle")
     begin, end = args.final
 
     chart, axes = new_chart(len(corners), sharey=True, squeeze=False)
@@ -393,9 +396,7 @@ def feedthrough(out, record):
 def noise(out):
     values = read_values(RUN / "values.csv")
     ceiling = limit("output_noise", "max")
-    corner, _ = worst(values, "output_noise")
-    corners = ["tt"] if corner == "tt" else ["tt", corner]
-    folders = [RUN / "hold_noise" / name for name in corners]
+    corners, folders = typical_and_worst(values, "output_noise", "hold_noise")
 
     chart, axes = new_chart()
     for name, folder in zip(corners, folders):
