@@ -8,8 +8,8 @@ PYTHON   ?= python3
 CELLS    := nyash_core nyash_amp nyash_bias nyash_driver nyash_trimdac
 NETLISTS := $(CELLS:%=build/%.spice)
 
-.PHONY: all setup netlist test signoff check function trim thd-mismatch crossings model-records vtrim-attempts \
-        noise-split plots clean
+.PHONY: all setup netlist test signoff check function trim thd-mismatch mismatch-split crossings model-records \
+        vtrim-attempts noise-split plots clean
 
 all: netlist layout
 
@@ -81,8 +81,9 @@ trim: netlist layout
 	@cat runs/trim.txt
 
 # ---------------------------------------------------------------- records
-# Longer runs than CI allows: thd-mismatch, crossings, vtrim-attempts,
-# noise-split and model-records. Each writes its committed record, misses too.
+# Longer runs than CI allows: thd-mismatch, mismatch-split, crossings,
+# vtrim-attempts, noise-split and model-records. Each writes its committed
+# record, misses too.
 LOCKED_CORNERS := tt,ss_cold,ss_hot,ff_hot,fs_hot
 
 # simulate: run name, sim arguments and the highest exit status let through
@@ -106,8 +107,15 @@ endef
 CROSSINGS := ss_cold_lo,ff_hot_hi,sf_hot,fs_cold
 CROSSING_BENCHES := driver trimdac pm function settle thd
 
+# 30 samples at tt and at the two hot corners, one record each
 thd-mismatch: netlist layout
-	$(call record,thd_mismatch,signoff/nyash.toml,thd,--corner tt --samples 30,thd-mismatch)
+	$(call record,thd_mismatch_fs_hot,benches/thd_mismatch.toml,thd,--corner fs_hot --samples 30,thd-mismatch)
+	$(call record,thd_mismatch_ff_hot,benches/thd_mismatch.toml,thd,--corner ff_hot --samples 30,thd-mismatch)
+	$(call record,thd_mismatch_tt,benches/thd_mismatch.toml,thd,--corner tt --samples 30,thd-mismatch)
+
+# Static bow at fs_hot with mismatch in one device group at a time
+mismatch-split: netlist layout
+	$(call record,mismatch_split,benches/split.toml,mismatch_split,--corner fs_hot --samples 16,mismatch-split)
 
 crossings: netlist layout
 	$(call record,crossings,benches/crossings.toml,$(CROSSING_BENCHES),--corner $(CROSSINGS) --samples 0,crossings)

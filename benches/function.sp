@@ -14,15 +14,16 @@
 vclk_s   clk_s    0        pulse(0 {vdd} {t_clk} 200p 200p 49.8n 100n)
 rclk     clk_s    clk      100
 
-* staircase from 0.25 to 0.65 V in 8 steps, moved 5 ns before each track
+* staircase from 0.25 to 0.65 V in 8 steps, moved 5 ns before each track,
+* then back to mid-scale for a ninth track phase
 vin_s    vin_s    0        pwl(0 0.25
 + {t_clk+95n}  0.25     {t_clk+97n}  0.3071   {t_clk+195n} 0.3071   {t_clk+197n} 0.3643
 + {t_clk+295n} 0.3643   {t_clk+297n} 0.4214   {t_clk+395n} 0.4214   {t_clk+397n} 0.4786
 + {t_clk+495n} 0.4786   {t_clk+497n} 0.5357   {t_clk+595n} 0.5357   {t_clk+597n} 0.5929
-+ {t_clk+695n} 0.5929   {t_clk+697n} 0.65)
++ {t_clk+695n} 0.5929   {t_clk+697n} 0.65     {t_clk+795n} 0.65     {t_clk+797n} 0.45)
 rin      vin_s    vin      100
 
-.tran 0.5n 1.4u
+.tran 0.5n 1.45u
 .options method=gear reltol=1e-4 num_threads=1
 
 .control
@@ -78,6 +79,14 @@ let db_da_high_mv = (db_high - da_high)*1e3
 let drain_over_gate_low_mv = (max(da_low, db_low) - 0.25)*1e3
 let drain_over_gate_high_mv = (max(da_high, db_high) - 0.65)*1e3
 print db_da_low_mv db_da_high_mv drain_over_gate_low_mv drain_over_gate_high_mv
+
+* DB - DA at mid-scale, late in the ninth track phase
+meas tran t_mid_track when v(clk)=$&half rise=9
+let t_mid_read = t_mid_track + 45n
+meas tran da_mid find v(xdut.da) at=$&t_mid_read
+meas tran db_mid find v(xdut.db) at=$&t_mid_read
+let db_da_mv = (db_mid - da_mid)*1e3
+print db_da_mv
 
 * ---------------------------------------------------------------- bleeder and PL headroom
 * Each bleeder unit needs its drain about 0.13 V (hot) above its resistor,

@@ -15,7 +15,7 @@
 + TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT HOLD
 xcore   VDD VSS VIN VREF VTRIM FB TRK TRK_B PB DA DB              nyash_core
 xamp    VDD VSS DA DB PL NB VOUT                                nyash_amp
-xbias   VDD VSS IBIAS PB PL NB                                  nyash_bias
+xbias   VDD VSS IBIAS PB PL NB VREF                             nyash_bias
 xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver
 xtrim   VDD VSS TRIM_LO TRIM_HI TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTRIM
 +       nyash_trimdac

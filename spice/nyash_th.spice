@@ -12,7 +12,7 @@ xcore   VDD VSS VIN VREF VTRIM VOUT TRK TRK_B PB DA DB          nyash_core
 xamp    VDD VSS DA DB PL NB VOUT                                nyash_amp
 
 * bias
-xbias   VDD VSS IBIAS PB PL NB                                  nyash_bias
+xbias   VDD VSS IBIAS PB PL NB VREF                             nyash_bias
 
 * switch driver
 xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver

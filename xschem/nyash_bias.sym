@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 120 {}
+B 4 -80 -20 80 140 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -26,5 +26,8 @@ T {PL} -75 74 0 0 0.2 0.2 {}
 L 4 -100 100 -80 100 {}
 B 5 -102.5 97.5 -97.5 102.5 {name=NB dir=out}
 T {NB} -75 94 0 0 0.2 0.2 {}
+L 4 -100 120 -80 120 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=VREF dir=in}
+T {VREF} -75 114 0 0 0.2 0.2 {}
 T {@symname} -80 -40 0 0 0.3 0.3 {}
 T {@name} 40 -40 0 0 0.2 0.2 {}
