@@ -51,6 +51,14 @@ end
 let held_error_mv = worst*1e3
 print held_error_mv
 
+* DB - DA at mid-scale, late in the ninth track phase
+meas tran t_mid_track when v(clk)=$&half rise=9
+let t_mid_read = t_mid_track + 45n
+meas tran da_mid find v(xdut.da) at=$&t_mid_read
+meas tran db_mid find v(xdut.db) at=$&t_mid_read
+let db_da_mv = (db_mid - da_mid)*1e3
+print db_da_mv
+
 * ---------------------------------------------------------------- headroom
 * First sample holds 0.25 V, last sample holds 0.65 V. Each tail prints its
 * source-drain voltage; a pair device stays saturated while its drain is
@@ -79,14 +87,6 @@ let db_da_high_mv = (db_high - da_high)*1e3
 let drain_over_gate_low_mv = (max(da_low, db_low) - 0.25)*1e3
 let drain_over_gate_high_mv = (max(da_high, db_high) - 0.65)*1e3
 print db_da_low_mv db_da_high_mv drain_over_gate_low_mv drain_over_gate_high_mv
-
-* DB - DA at mid-scale, late in the ninth track phase
-meas tran t_mid_track when v(clk)=$&half rise=9
-let t_mid_read = t_mid_track + 45n
-meas tran da_mid find v(xdut.da) at=$&t_mid_read
-meas tran db_mid find v(xdut.db) at=$&t_mid_read
-let db_da_mv = (db_mid - da_mid)*1e3
-print db_da_mv
 
 * ---------------------------------------------------------------- bleeder and PL headroom
 * Each bleeder unit needs its drain about 0.13 V (hot) above its resistor,
