@@ -31,18 +31,23 @@ not depend on the amplifier's transconductance.
     TRIM[5:0] ──[R-string DAC]── VTRIM ────────┤ + pair 2                         │   2 pF
     TRIM_LO, TRIM_HI                           │ - pair 2 ◄─────────────────────────┘
     CLK ──[non-overlap driver]── TRK, TRK_B, HOLD
-    IBIAS ──[bias]── PB, PL, NB
+    IBIAS, VREF ──[bias]── PB, PL, NB
 
 The two input pairs (pfet_01v8_lvt, 160/1 um) have split tails with a
 res_high_po resistor of about 1 kohm between their sources, which keeps
 their transconductance flat over the 0.2 V that they take without a DC drop.
 Degenerated NMOS bleeders (seven 40/1 units over 4.4 kohm each) carry 350 of
 the 410 uA on each mirror node, so the mirror's mismatch current and the
-noise of the loads are small. The second stage is an NMOS common-source
-device with Miller compensation (2.9 pF) and a nulling resistor (about
-0.42 kohm). The bias lines that feed the bleeders (NB) and the output source
-(PL) are filtered, because each is copied 7 to 12 times into the signal
-path. The sampling core (switches, capacitors, charge-cancelling dummies,
+noise of the loads are small. The mirror (140/1) and the second stage, an
+NMOS common-source device (1150/1), run at about 0.5 uA/um, which keeps the
+mirror node low and away from the input devices' triode edge at the bottom
+of the range. The second stage has Miller compensation (2.9 pF) and a
+nulling resistor (about 0.49 kohm). The tail bias reference sees the
+tails' drain voltage through a replica input device gated by VREF, so the
+tail current keeps its ratio to the bleeders, and DB stays within 5 mV of
+DA, at every corner. The bias lines that feed the bleeders (NB) and the
+output source (PL) are filtered, because each is copied 3.5 to 6 times into
+the signal path. The sampling core (switches, capacitors, charge-cancelling dummies,
 pairs, tails and degeneration) is drawn in common centroid.
 
 2. Pins
@@ -75,7 +80,7 @@ them.
    * - VREF
      - analog in
      - 0.45 V
-     - mid-scale reset level of CH2, 100 ohm source
+     - mid-scale reset level of CH2 and gate of the tail bias replica, 100 ohm source
    * - TRIM_LO, TRIM_HI
      - analog in
      - 0.43 V, 0.47 V
@@ -163,7 +168,11 @@ same extracted macro at the same corner. The runs are these.
      - the core alone, Magic's extraction with every finger, same corners
    * - M
      - ``make thd-mismatch``
-     - 30 mismatch samples at tt
+     - 30 mismatch samples at tt, fs_hot and ff_hot
+   * - P
+     - ``make mismatch-split``
+     - static closed-loop transfer in track at fs_hot, 16 mismatch samples,
+       mismatch in one device group at a time
    * - X
      - ``make crossings``
      - ss 1.62 V 0 C res and cap low; ff 1.62 V 105 C res and cap high;

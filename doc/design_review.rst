@@ -435,3 +435,101 @@ benches allow) and the power (2.97 mW), and found them sound.
        margin at that crossing as built.
      - ``make crossings`` at ff_hot_hi and sf_hot; the DC loop gain that
        ``benches/pm.sp`` prints.
+
+7. Review of the amplifier over mismatch
+========================================
+
+R28 came from short mismatch runs of the quieter amplifier at the hot
+corners. The amplifier and bias cell were then changed (``doc/failures.rst``
+6), and the changed plan was given with the specification alone to a
+reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - R28
+     - 4.84 MHz full scale with mismatch, core extracted: 3 of 16 samples
+       over -60 dBc at fs_hot (worst -58.3 dBc) and 2 of 30 at ff_hot,
+       while H1 - H2 holds -63 dBc; DB - DA at mid-scale runs from
+       -12.1 mV (ff_hot) to +9.3 mV (ss_cold), because PL follows a
+       bleeder unit and the mirror carries the difference of the tails and
+       the bleeders.
+     - high
+     - The split (``doc/failures.rst`` 6.1) put the bias cell and the
+       mirror first. The PB reference now sees the tails' drain voltage
+       through an input-device replica at VREF, the bias transistors are
+       larger, the bleeder resistors twice as wide, and the mirror and MO
+       run at half their density. A copy of the mirror's current for ML
+       tracked DB - DA best but failed settling and noise (6.3).
+     - Row ``thd_mismatch`` at tt and fs_hot; ``make thd-mismatch`` (30
+       samples at tt, fs_hot and ff_hot); ``make mismatch-split``;
+       ``db_da_mv`` printed by the function bench at every corner.
+
+The reviewer rebuilt the amplifier and bias cell from the plan's size table
+in a small ngspice deck of its own (ideal sources for the inputs, no
+extracted core), used about four minutes of CPU, and found the following.
+It also checked MD and MIR at ss_cold (MD 0.31 V across it against 0.12 V
+of saturation voltage), the headroom at both ends of the input range, the
+start-up from the supply ramp, the MD and MIR loop (poles near 13 and
+200 MHz) and the power (about 3.2 mW), and found them sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - N7
+     - The plan listed MC1 and MC2 as copies of PB at L 2 while MD, which
+       sets PB, is at L 1; read that way, MC2 gives 78 to 84 uA in place of
+       100 uA and DB - DA reaches -60 mV.
+     - none
+     - No change: MC1 and MC2 mirror the bench-current diode MR, which is
+       at L 2 as well (40/2), not MD; the plan's table did not say so. At
+       tt MC1 carries 50.2 uA, the NB diode 100.3 uA and MD 105.1 uA.
+     - ``db_da_mv`` of the function bench at every corner; ``make
+       crossings``.
+   * - N8
+     - The front end alone gives -63.1 dBc at fs_hot, so a 3-sigma
+       mismatch term of 46.8 uV sigma reaches -60.1 dBc added in power and
+       -56.5 dBc added in phase; a sigma from 16 samples is uncertain by
+       about 18 %.
+     - medium
+     - The transient THD with mismatch decides, not the static sigma: 30
+       samples at tt, fs_hot and ff_hot are recorded, and a larger mirror
+       would cost the phase margin that the half-density mirror already
+       spends (``doc/failures.rst`` 6.6).
+     - ``make thd-mismatch``; row ``thd_mismatch`` at tt and fs_hot.
+   * - N9
+     - ff_hot at 1.98 V: PB sits at 1.0 V, so MIR (gate at 0.45 V) is in
+       triode and TD stands 47 mV above a mid-scale tail node; the tails
+       then run 0.16 % high, about 0.6 mV of DB - DA.
+     - low
+     - None needed; ff_hot is the corner where DB - DA is widest
+       (-4.6 mV), and it is printed there.
+     - ``db_da_mv`` at ff_hot.
+   * - N10
+     - The plan's settling and noise figures came from MO at 1300/1, and
+       RZ drawn as 1.41/0.9 is about 0.49 kohm, not 0.55 kohm.
+     - low
+     - The schematic comment gives 0.49 kohm; the figures are taken from
+       the sign-off run of the sizes as built.
+     - Rows ``settling``, ``output_noise``, ``phase_margin_track`` and
+       ``phase_margin_hold`` at every corner.
+   * - N11
+     - 239 uV of output noise alone caps the SNR at 55.4 dB, so a model
+       that carries only the kT/C noise would overstate its SNDR.
+     - low
+     - None needed: the model's SNDR already adds the output noise in
+       hold from ``.noise`` (``nyash/model.py``), and the stretch row
+       prints it as unmet.
+     - Stretch row ``model_sndr``.

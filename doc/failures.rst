@@ -520,3 +520,127 @@ ML at 270/1 (570 uA) gives -62.7 dBc there, with the worst corner at ss_hot
 -62.0 dBc at worst (ss_hot), 0.096 mV of settling at worst (fs_hot), 69 deg
 of margin at worst and 2.91 mW at tt, and the model's SNDR is 54.9 to
 56.5 dB.
+
+6. Distortion with mismatch
+===========================
+
+Figures in this section come from the macro with the extracted core and
+the other blocks as schematics, at fs_hot with the sign-off seeds 1 to 16,
+unless named otherwise. The static figures come from ``benches/bow.sp``, a
+DC sweep of the closed loop in track, whose error is fitted as a cubic in
+VIN - 0.45 V; its second-order term gives the second harmonic of a
+full-scale sine (``nyash/split.py``). ``make mismatch-split`` gives each
+device group its mismatch draws alone, with every other device of the kit
+wrapped so that the kit's ``mismatch_factor`` is zero for it; the draws
+keep their order, so a group sees the same values as in the full sample.
+
+6.1 Two samples in sixteen over the limit
+-----------------------------------------
+Before this change the THD at fs_hot over 16 samples ran from -62.99 to
+-58.39 dBc, with samples 1 (-58.39) and 8 (-60.13) over -60 dBc, while
+H1 - H2 stayed at -63.19 to -62.94 dBc. The static second harmonic of those
+samples ran from -151 to +163 uV (sigma 78.5 uV) and ordered the THD
+(+163 uV in sample 1, -151 uV in sample 8). With the front end fixed, the
+THD behaves as the root sum of about 142 uV and the static term plus
+32 uV, so the limit allows the static term from about -170 to +110 uV.
+
+The split of the static term by device group, sigma over the 16 samples:
+
+============================  ==========
+Group                         Sigma (uV)
+============================  ==========
+Bias cell (PB, NB, PL)        79.7
+Mirror MM1, MM2               58.8
+Bleeder resistors             25.2
+Bleeder transistors           15.0
+Tails                         13.2
+Input devices                 11.7
+Degeneration resistors        10.0
+MO and ML                     4.0
+============================  ==========
+
+Two paths carry it. A current at DB is cancelled through the pairs, whose
+transconductance falls at 0.2 V differential, and 1 uA there gives 52 uV
+(the product rule). DB - DA gives 14.6 uV per mV, because the input device
+at VIN 0.25 V sits 57 mV from its triode edge at fs_hot (drain-source
+voltage 0.347 V against 0.290 V of saturation voltage) and its output
+conductance, 162 uS there, changes over the range. The bias cell acts only
+through DB - DA. Its mismatch moves the tail and bleeder currents, whose
+difference is the mirror current (60 of 410 uA), and ML, which follows
+the bleeder unit on PL, so DB - DA spread over -15.4 to +5.7 mV (sigma
+5.8 mV).
+
+6.2 The kit's resistors do carry mismatch
+-----------------------------------------
+The tool notes hold that res_high_po has no local mismatch in ngspice. That
+is true of the kit's ``libs.tech/ngspice`` library, whose resistor slopes
+are fixed at zero, but sign-off loads ``libs.tech/combined``, where the body
+draws 2.06 % um over the square root of its area and each head 6.3 % um^0.5
+over the square root of its width, and the MIM area 0.47 % um. Two equal
+resistors in one sample differ (body 3576.5 against 3576.3 ohm, heads 194
+against 181 ohm at seed 1), and with every MOS device quiet the offset
+still moves from sample to sample. Every mismatch sample of this project
+therefore already holds the resistor mismatch, and the split gives its
+share instead of an added estimate: the bleeder resistors 25.2 uV of the
+second harmonic and 0.62 mV of offset (sigma), the degeneration resistors
+10.0 uV and no offset.
+
+6.3 Output source copied from the mirror (attempt 1)
+----------------------------------------------------
+A third mirror device MM3 (40/1, gate DA) fed the PL diode through a
+cascode on NB, so ML copied the mirror's own current. DB - DA stayed within
+-3.3 to -1.9 mV at the five corners and the bias cell's share fell from
+79.7 to 10.6 uV, but the copy carries DA's signal and DA's collapse while
+the output slews. The output source then moves inside the 40 ns before the
+read, and with DB's low impedance that shows at the output:
+
+================================  ==============  ==============  ==========
+Variant                           Settling (mV)   Noise (uV)      THD ff_hot
+================================  ==============  ==============  ==========
+Copy with 3 pF on PL              0.49 to 1.07    247 to 253      -63.6 dBc
+Copy with nothing on PL           0.21 to 0.38    284 to 289      -63.6 dBc
+Copy through 50 kohm and 3 pF     0.35 to 14.0    183 to 228      not run
+Gate through 25 kohm and 2 pF     0.73 to 4.7     not run         not run
+================================  ==============  ==============  ==========
+
+The settling row fails in every variant, and without the filter the
+output noise fails as well, so the copy was dropped.
+
+6.4 Bias chains and resistors (attempt 2)
+-----------------------------------------
+A smaller mirror share with the old PL reference (mirror 40/1 at 38 uA)
+spread DB - DA over -10.7 to +29 mV at the corners, because the mirror
+current is a smaller difference. With the mirror as it was, the bias
+transistors were given four times their area (MR 40/2, MC1 200/2, MC2
+400/2, MN1 20/4, MN2 42/4, MD 200/1) and their currents doubled where a unit
+must match (NB diode and PL reference at two bleeder units), and every
+bleeder resistor unit became 2.85/38 in place of 1.41/17.9. The sigma fell
+to 62.4 uV (bias 39.7, mirror 59.8, bleeder resistors 12.7), with DB - DA at
+the corners still from -10.5 to +6.2 mV.
+
+6.5 PB reference at the tails' drain voltage (attempt 3)
+--------------------------------------------------------
+The tails' drain voltage runs from 0.19 V at ss_cold to 0.93 V at ff_hot,
+while the PB diode sat near 0.9 V, so the tail current, and with it the
+mirror current, moved with the supply. MD now has its drain at TD, the
+source of MIR (pfet_01v8_lvt 80/1 at the input devices' density, gate at
+VREF), so it sees a tail node at mid-scale. With MDL at 50/1 DB - DA ran
+from -4.1 to +0.4 mV at the corners, but the sigma stayed at 65.3 uV, with
+the mirror at 62.6 uV.
+
+6.6 Mirror and MO at a lower density
+------------------------------------
+The mirror and MO at two thirds of their density (105/1 and 980/1) gave
+53.1 uV and 67.3 deg of margin, and at half (140/1 and 1300/1) 46.8 uV
+(mirror 45.3, bias 21.3) with 63.6 deg. DA sits 35 mV lower, so the input
+device at VIN 0.25 V is farther from its triode edge, DB - DA gives 8.9 in
+place of 14.6 uV per mV, and the mirror's larger area lowers its mismatch
+current. RZ at 1.41/0.9 (about 0.49 kohm against 0.42 kohm) gives back 1.6 deg for 4 uV of noise, and MO at
+1150/1 with MDL at 50/1 brings the power to 3.23 mW at tt. This is the
+design as built. Its split (``make mismatch-split``) gives a sigma of
+46.0 uV, from -76 to +90 uV, with the mirror at 45.3, the bias cell 21.1,
+the bleeder transistors 12.8 and resistors 11.4, the input devices 8.1, the
+tails 7.4, the degeneration resistors 5.3 and the output stage 2.2 uV, and
+DB - DA from -6.7 to +2.3 mV (sigma 2.6 mV). The output noise in hold rose
+from 191 to 229 uV to 203 to 239 uV (``make noise-split``), mostly in the
+bias lines (60 to 75 uV), which now carry twice the current.

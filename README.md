@@ -18,7 +18,7 @@ output offset is trimmed by a 6-bit voltage DAC set from pins.
  TRIM[5:0] ──[R-string DAC]── VTRIM ─────────┤ + pair 2 (B)        Miller CC, RZ  │   2 pF
  TRIM_LO, TRIM_HI                            │ - pair 2 (A) ◄─────────────────────┘
  CLK ──[non-overlap driver]── TRK, TRK_B to S1, S2 and the dummies; HOLD out
- IBIAS ──[bias]── PB to the split tails, PL to the output source, NB to the bleeders
+ IBIAS, VREF ──[bias]── PB to the split tails, PL to the output source, NB to the bleeders
 ```
 
 Each pair has split tails with a res_high_po resistor of about 1 kohm
@@ -26,7 +26,12 @@ between the two sources, which keeps its transconductance flat over the
 0.2 V that it takes. Degenerated NMOS bleeders carry 350 of the 410 uA on
 each mirror node, so the mirror's mismatch current and the noise of the
 loads are small, and the filtered bias lines NB and PL keep their noise out
-of the output. Half-size dummies on TRK_B take back the switch charge so
+of the output. The mirror and the output device run at about 0.5 uA/um,
+which keeps the mirror node low and away from the input devices' triode
+edge at the bottom of the range. The tail bias reference sees the tails'
+drain voltage through a replica input device gated by VREF, so the
+mirror's share of the current, and with it DB against DA, holds over the
+corners. Half-size dummies on TRK_B take back the switch charge so
 that both hold nodes sit at the sampled level. The
 sampling core (switches, capacitors, dummies, pairs, tails and resistors) is
 drawn in Magic in common centroid; every figure of the macro below is
@@ -110,7 +115,9 @@ commands do all the set-up and work on a fresh machine:
 
 `make trim` runs the production trim on the typical netlists (the core
 extracted, as in sign-off) as the tester would and records the chosen code
-in `runs/trim.txt`. `make thd-mismatch`, `make crossings`,
+in `runs/trim.txt`. `make thd-mismatch` (30 mismatch samples at tt,
+fs_hot and ff_hot), `make mismatch-split` (the static second harmonic with
+mismatch in one device group at a time), `make crossings`,
 `make vtrim-attempts`, `make noise-split` and `make model-records` write the
 long records in `doc/records/`, and each fails if a simulation fails.
 `make plots` draws the datasheet's curves from the last `make signoff` and
@@ -125,8 +132,8 @@ README command that fails on a fresh clone fails CI.
 | `xschem/` | leaf cells: nyash_core, nyash_amp, nyash_bias, nyash_driver, nyash_trimdac |
 | `spice/nyash_th.spice` | the macro's top level |
 | `layout/nyash_core.tcl` | the core's Magic script (`make layout` builds it into `build/`) |
-| `benches/` | ngspice decks, one per bench, the model's block decks in `benches/model/`, the shared sources and the configurations of the long records |
-| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the hold-noise split by device group (`noise.py`), the production trim tester, the finger merge of the extraction and the record writer |
+| `benches/` | ngspice decks, one per bench, the model's block decks in `benches/model/`, the static-bow deck of the mismatch split (`bow.sp`), the shared sources and the configurations of the long records |
+| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the hold-noise split by device group (`noise.py`), the mismatch split by device group (`split.py`), the production trim tester, the finger merge of the extraction and the record writer |
 | `signoff/` | sign-off configuration, the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
 | `doc/` | the datasheet with its curves and their generators, plan review table, design failures and records of long runs |
