@@ -159,7 +159,7 @@ same extracted macro at the same corner. The runs are these.
      - Conditions
    * - S
      - ``make signoff`` (``signoff run signoff/nyash.toml``) in CI's
-       ``.ci/run``, fresh clone of commit 02eac6f
+       ``.ci/run``, fresh clone of commit a646bc0
      - tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C); ss_hot (1.62 V, 105 C);
        ff_hot (1.98 V, 105 C); fs_hot (1.62 V, 105 C); res and cap high
        at ss, low at ff and fs
@@ -203,113 +203,113 @@ periodic noise analysis.
      - Status
    * - Held error over the input range, 40 ns into hold
      - 15 mV
-     - 3.10 mV
-     - 3.50 mV (ff_hot)
+     - 2.55 mV
+     - 3.88 mV (ff_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, 5 MHz full scale
      - -60 dB
-     - -90.4 dB
-     - -87.5 dB (fs_hot)
+     - -90.5 dB
+     - -87.7 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, stretch goal
      - -70 dB
-     - -90.4 dB
-     - -87.5 dB (fs_hot)
+     - -90.5 dB
+     - -87.7 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, cancellation target (own)
      - -80 dB
-     - -90.4 dB
-     - -87.5 dB (fs_hot)
+     - -90.5 dB
+     - -87.7 dB (fs_hot)
      - extracted
      - S
      - met
    * - Held-sample THD, 4.84 MHz full scale
      - -60 dBc
-     - -69.2 dBc
-     - -62.0 dB (ss_hot)c
+     - -69.4 dBc
+     - -62.0 dBc (ss_hot)
      - extracted
      - S
      - met
-   * - Held-sample THD, 8 mismatch samples (own)
+   * - Held-sample THD, 8 mismatch samples at tt and fs_hot (own)
      - -60 dBc
-     - -69.3 to -65.6 dBc
-     -
+     - -69.7 to -67.4 dBc
+     - -62.1 dBc (fs_hot)
      - extracted
      - S
      - met
-   * - Held-sample THD, 30 mismatch samples
+   * - Held-sample THD, 30 mismatch samples at tt, fs_hot and ff_hot
      - -60 dBc
-     - -69.3 to -63.7 dBc
-     -
+     - -69.7 to -64.5 dBc
+     - -61.2 dBc (fs_hot)
      - extracted
      - M
      - met
    * - Settling 40 ns after hold, late full-scale step
      - 0.25 mV
-     - 0.023 mV
-     - 0.096 mV (fs_hot)
+     - 0.006 mV
+     - 0.025 mV (ff_hot)
      - extracted
      - S
      - met
    * - VTRIM deviation at the read (own)
      - 0.05 mV
-     - 0.020 mV
-     - 0.045 mV (ss_hot)
+     - 0.003 mV
+     - 0.018 mV (ss_hot)
      - extracted
      - S
      - met
    * - Offset before trim, mean +/- 3 sigma, 30 samples
      - +/-15 mV
-     - -6.46 to 6.46 mV
+     - -7.54 to 4.13 mV
      -
      - extracted
      - S
      - met
    * - Offset after trim, 1.62 to 1.98 V and 0 to 105 C, 20 samples
      - 1.5 mV
-     - 0.769 mV worst
+     - 0.805 mV worst
      -
      - extracted
      - S
      - met
    * - Phase margin in track, 2 pF
      - 60 deg
-     - 78.5 deg
-     - 69.3 deg (fs_hot)
+     - 74.4 deg
+     - 64.2 deg (fs_hot)
      - extracted
      - S
      - met
    * - Phase margin in hold, 2 pF
      - 60 deg
-     - 79.3 deg
-     - 71.6 deg (ff_hot)
+     - 75.3 deg
+     - 66.2 deg (ff_hot)
      - extracted
      - S
      - met
    * - Power at 10 MS/s
      - 3.6 mW
-     - 2.91 mW
+     - 3.23 mW
      -
      - extracted
      - S
      - met
    * - kT/C noise of both samples at 105 C (estimate)
      - 100 uV
-     - 77.9 uV
-     - 82.3 uV (fs_hot)
+     - 78.7 uV
+     - 83.2 uV (fs_hot)
      - extracted
      - S
      - met
    * - Output noise in hold, 100 kHz to 10 GHz (own, estimate)
      - 250 uV
-     - 202 uV
-     - 229 uV (ff_hot)
+     - 212 uV
+     - 239 uV (ff_hot)
      - extracted
      - S
      - met
@@ -322,38 +322,38 @@ periodic noise analysis.
      - met
    * - Model against transistor feedthrough
      - 2 dB
-     - 0.250 dB
-     - 0.653 dB (ff_hot)
+     - 0.274 dB
+     - 0.808 dB (ss_hot)
      - model
      - S
      - met
    * - Model feedthrough, cancellation target (own)
      - -80 dB
-     - -90.1 dB
-     - -87.1 dB (fs_hot)
+     - -90.8 dB
+     - -88.1 dB (fs_hot)
      - model
      - S
      - met
    * - Model SNDR, 4.84 MHz full scale, stretch goal
      - 58 dB
-     - 56.5 dB
-     - 54.9 dB (fs_hot)
+     - 56.1 dB
+     - 54.6 dB (fs_hot)
      - model
      - S
      - missed
 
 The output noise is split by ``benches/hold_noise.sp`` into the groups of
 the budget. At tt the input devices, tails and degeneration give
-111 uV, the loads at DA and DB 114 uV,
-the second stage with its compensation 112 uV, the bias
-lines 42 uV and the trim DAC 32 uV
+111 uV, the loads at DA and DB 117 uV, the second stage with its
+compensation 117 uV, the bias lines 63 uV and the trim DAC 33 uV
 (``make noise-split`` records every corner). The model's SNDR is set by
 that noise, the kT/C noise and the distortion, and stays about 2 dB short
-of the 58 dB stretch goal (section 7.2). At the crossings of run X every row above is met, with the worst THD
--63.0 dBc, settling 0.042 mV and phase margin 70.5 deg, all at ss with res
-and cap low, a VTRIM deviation of 0.041 mV and a core coupling of -88.2 dB.
-The bleeder units keep 83 mV above their saturation voltage at the fast and
-hot crossing with resistors high, where DA is lowest.
+of the 58 dB stretch goal (section 7.2). At the crossings of run X every row
+above is met, with the worst THD -62.9 dBc at ss with res and cap low,
+settling 0.028 mV at sf, phase margin 66.2 deg at ss with res and cap low,
+a VTRIM deviation of 0.016 mV and a core coupling of -88.2 dB. The bleeder
+units keep at least 224 mV of drain-source voltage at ss_hot, where the
+unit needs about 0.13 V.
 
 4.3 Own rows of the switch driver and DAC
 -----------------------------------------
@@ -379,11 +379,11 @@ other figures at every corner of run S, on the schematic of those blocks.
      - ff_hot at 0 C
    * - TRK fall, 10 to 90 %, at S1 and S2
      - 50 ps
-     - 26.8 ps
+     - 26.6 ps
      - ss_hot
    * - TRK to TRK_B crossing
      - 50 ps
-     - 10.2 ps
+     - 10.1 ps
      - ss_cold
    * - DAC time constant
      - 6 ns
@@ -393,6 +393,71 @@ other figures at every corner of run S, on the schematic of those blocks.
      - 50 uA
      - 16.2 uA
      - ff_hot
+
+4.4 Distortion with mismatch
+----------------------------
+
+The held-sample THD with mismatch is set by a second harmonic that the
+amplifier's mismatch current adds to the front end's. The table gives, per
+corner, the THD without mismatch and of the held difference H1 - H2 (run
+S), the 30 mismatch samples of run M and DB - DA at a mid-scale input in
+track (run S, function bench). Every sample meets the limit. The 8-sample
+row ``thd_mismatch`` of run S holds the same seeds 1 to 8 at tt and fs_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 16 30 12 12
+
+   * - Corner
+     - THD (S)
+     - H1 - H2 (S)
+     - 30 samples (M), worst / sigma
+     - Over -60 dBc
+     - DB - DA (S)
+   * - tt
+     - -69.4 dBc
+     - -69.9 dBc
+     - -69.7 to -64.5 dBc / 1.43 dB
+     - 0 of 30
+     - -1.92 mV
+   * - ss_cold
+     - -62.9 dBc
+     - -62.5 dBc
+     - not run
+     -
+     - -0.26 mV
+   * - ss_hot
+     - -62.0 dBc
+     - -62.1 dBc
+     - not run
+     -
+     - -3.74 mV
+   * - ff_hot
+     - -66.5 dBc
+     - -66.8 dBc
+     - -70.6 to -61.7 dBc / 2.26 dB
+     - 0 of 30
+     - -4.58 mV
+   * - fs_hot
+     - -63.2 dBc
+     - -63.4 dBc
+     - -63.4 to -61.2 dBc / 0.42 dB
+     - 0 of 30
+     - -1.92 mV
+
+Before the amplifier and bias were changed for it, 16 samples at fs_hot
+gave -63.0 to -58.4 dBc (sigma 1.43 dB) with 2 over the limit, and DB - DA
+ran from -12.1 mV (ff_hot) to +9.3 mV (ss_cold). Run P splits the static
+second harmonic of a full-scale sine at fs_hot by device group: sigma
+46.0 uV over the 16 samples, of which the mirror gives 45.3 uV, the bias
+cell 21.1 uV, the bleeders 12.8 (transistors) and 11.4 uV (resistors), the
+input devices 8.1 uV, the tails 7.4 uV and the degeneration resistors
+5.3 uV. The sign-off library draws local mismatch for the res_high_po
+resistors (2.06 % um over the root of the body area, 6.3 % um^0.5 over the
+root of each head's width) and the MIM capacitors (0.47 % um), so every
+mismatch sample above, the offset samples of section 6 included, already
+holds it, and run P gives its share. At the crossings of run X, DB - DA is
+-3.9 mV at sf_hot, -3.7 mV at ff_hot_hi, -1.6 mV at fs_cold and +0.1 mV at ss_cold_lo; the 3 mV aim is missed by up to 1.6 mV at ff_hot, sf_hot and ff_hot_hi, where it was traded against the second harmonic at fs_hot (``doc/failures.rst`` 6.5).
 
 5. Timing
 =========
@@ -428,8 +493,8 @@ S1 and S2, and HOLD tells the converter that the sample is held.
 ==============
 
 VTRIM = TRIM_LO + code x (TRIM_HI - TRIM_LO) / 64, about 0.6 mV a code.
-Through the 100 ohm reference pins, code 0 gives -17.9 mV and code 63
-gives +19.8 mV at the output of a part without mismatch (run of the offset
+Through the 100 ohm reference pins, code 0 gives -19.9 mV and code 63
+gives +17.9 mV at the output of a part without mismatch (run of the offset
 bench at tt, ``make plots``), which covers the untrimmed offset of section
 4.2. The production trim is a binary search over the six bits at 27 C and
 1.8 V for the largest code whose offset is at or below zero, followed by a
@@ -503,7 +568,7 @@ corner of run S.
      - 44.9
    * - C11, C22 (pF)
      - 2.07, 2.11
-     - 2.28, 2.31
+     - 2.28, 2.32
      - 2.28, 2.32
      - 1.89, 1.92
      - 1.93, 1.97
@@ -514,57 +579,57 @@ corner of run S.
      - 4.41, 4.42
      - 4.41, 4.42
    * - A_cm at 5 MHz (dB)
-     - -55.0
-     - -52.3
-     - -51.6
-     - -54.1
-     - -51.6
+     - -61.1
+     - -57.8
+     - -57.0
+     - -53.5
+     - -58.4
    * - Pedestal at mid-scale (mV)
-     - 1.25
-     - 0.46
-     - 0.63
-     - 1.66
-     - 0.95
+     - -0.62
+     - -0.63
+     - -0.46
+     - -1.27
+     - -0.26
    * - kT/C noise (uV rms, estimate)
-     - 69.3
-     - 62.4
-     - 73.8
-     - 82.1
-     - 82.3
+     - 70.2
+     - 63.1
+     - 74.6
+     - 82.9
+     - 83.2
    * - Output noise in hold (uV rms, estimate)
-     - 202
-     - 191
-     - 220
-     - 229
-     - 226
+     - 212
+     - 203
+     - 231
+     - 239
+     - 238
    * - Feedthrough, model / transistors (dB)
-     - -90.1 / -90.4
-     - -91.2 / -91.3
-     - -90.9 / -91.2
-     - -88.9 / -89.6
-     - -87.1 / -87.5
+     - -90.8 / -90.5
+     - -92.3 / -91.5
+     - -92.1 / -91.3
+     - -89.8 / -89.6
+     - -88.1 / -87.7
    * - THD, model, without noise (dBc)
-     - -73.3
-     - -63.8
-     - -62.5
-     - -69.7
-     - -63.7
+     - -72.7
+     - -63.5
+     - -62.4
+     - -69.3
+     - -64.0
    * - THD, transistors (dBc)
-     - -69.2
+     - -69.4
      - -62.9
      - -62.0
-     - -66.0
-     - -62.7
+     - -66.5
+     - -63.2
    * - SNDR, model (dB)
-     - 56.5
-     - 56.3
+     - 56.1
+     - 55.8
+     - 54.7
      - 55.0
-     - 55.3
-     - 54.9
+     - 54.6
 
 The output noise in hold is about 18 to 21 nV per root hertz up to the loop
 bandwidth and falls off above it (section 8). With the kT/C noise it sets
-the model's SNDR at 54.9 to 56.5 dB, about 2 dB short of the 58 dB stretch goal,
+the model's SNDR at 54.6 to 56.1 dB, about 2 dB short of the 58 dB stretch goal,
 because the input group alone (devices, split tails and degeneration) gives
 about 110 uV at tt, which the tail headroom at ss_cold and the 3.6 mW limit
 leave no room to lower. The kT/C noise here is the track-mode estimate at
@@ -578,11 +643,12 @@ the corner's own temperature; the kT/C row of section 4.2 is read at 105 C.
 least SNDR (fs_hot), from 4096-sample records, and runs the transistor
 feedthrough beside the model's from 1 to 20 MHz. THD is taken from the
 same record without noise. At full scale the model's THD falls from
--83.5 dBc at 0.5 MHz to -73.1 dBc at 5.0 MHz at tt, and from -74.6 to
--63.5 dBc at fs_hot. SNDR stays within 0.6 dB of 56.5 dB (tt) and 54.9 dB
+-79.2 dBc at 0.5 MHz to -72.5 dBc at 5.0 MHz at tt, and from -78.8 to
+-63.7 dBc at fs_hot. SNDR stays within 0.6 dB of 56.1 dB (tt) and 54.6 dB
 (fs_hot) over frequency and falls 6 dB for each halving of the amplitude,
-as the noise sets it. The model's feedthrough is within 0.3 dB of the
-transistors' from 1 to 20 MHz at tt (section 8). The results are in
+as the noise sets it. The model's feedthrough is within 0.33 dB of the
+transistors' from 1 to 10 MHz at tt, 0.85 dB at 15 MHz and 2.6 dB at
+20 MHz, where the model falls off faster (section 8). The results are in
 ``doc/records/model_sweep.txt`` and ``doc/records/feedthrough_sweep.txt``.
 
 8. Curves

@@ -635,7 +635,7 @@ The mirror and MO at two thirds of their density (105/1 and 980/1) gave
 (mirror 45.3, bias 21.3) with 63.6 deg. DA sits 35 mV lower, so the input
 device at VIN 0.25 V is farther from its triode edge, DB - DA gives 8.9 in
 place of 14.6 uV per mV, and the mirror's larger area lowers its mismatch
-current. RZ at 1.41/0.9 (about 0.49 kohm against 0.42 kohm) gives back 1.6 deg for 4 uV of noise, and MO at
+current. RZ at 1.41/0.9 (about 0.49 kohm against 0.42 kohm) gives back 1.5 deg for 4 uV of noise, and MO at
 1150/1 with MDL at 50/1 brings the power to 3.23 mW at tt. This is the
 design as built. Its split (``make mismatch-split``) gives a sigma of
 46.0 uV, from -76 to +90 uV, with the mirror at 45.3, the bias cell 21.1,

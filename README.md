@@ -41,63 +41,86 @@ merged by `nyash/merge.py`) and the other blocks as schematics.
 ## 1. Results
 
 The figures below come from one `signoff run signoff/nyash.toml` (through
-`make setup check` in `.ci/run`, fresh clone of commit 02eac6f) at the five locked corners (tt; ss at
-1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at 1.62 V, 105 C), and the
-core's own row from `signoff run signoff/nyash_core.toml` on Magic's
-extraction. Noise is an estimate from `.noise`, because ngspice has no
-periodic noise analysis. The table gives the typical figure, the worst over
-the corners, the limit and the view: "core extracted" means the macro with
-the drawn core extracted and the other blocks as schematics (sign-off labels
-these rows "on the schematic", because some blocks are schematics), and
-"model" the Python model with its parameters from block runs on that macro
-at the same corner. Rows marked own are the project's. `doc/datasheet.rst`
-gives every figure with its run.
+`make setup check` in `.ci/run`, fresh clone of commit a646bc0) at the five
+locked corners (tt; ss at 1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at
+1.62 V, 105 C), and the core's own row from
+`signoff run signoff/nyash_core.toml` on Magic's extraction. Noise is an
+estimate from `.noise`, because ngspice has no periodic noise analysis. The
+table gives the typical figure, the worst over the corners, the limit and
+the view: "core extracted" means the macro with the drawn core extracted and
+the other blocks as schematics (sign-off labels these rows "on the
+schematic", because some blocks are schematics), and "model" the Python
+model with its parameters from block runs on that macro at the same corner.
+Rows marked own are the project's. `doc/datasheet.rst` gives every figure
+with its run.
 
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
-| Held error over the input range | 3.10 mV | 3.50 mV (ff_hot) | 15 mV | met | core extracted |
-| Hold feedthrough, 5 MHz full scale | -90.4 dB | -87.5 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
-| Hold feedthrough, cancellation target (own) | -90.4 dB | -87.5 dB (fs_hot) | -80 dB | met | core extracted |
-| Held-sample THD, 4.84 MHz | -69.2 dBc | -62.0 dB (ss_hot)c | -60 dBc | met | core extracted |
-| Held-sample THD, 8 mismatch samples (own) | -69.3 to -65.6 dBc |  | -60 dBc | met | core extracted |
-| Settling 40 ns after hold | 0.023 mV | 0.096 mV (fs_hot) | 0.25 mV | met | core extracted |
-| Offset before trim, mean ± 3 sigma (30 samples) | -6.46 to 6.46 mV |  | ±15 mV | met | core extracted |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.769 mV worst |  | 1.5 mV | met | core extracted |
-| Phase margin, track / hold | 78.5 / 79.3 deg | 69.3 (fs_hot) / 71.6 deg (ff_hot) | 60 deg | met | core extracted |
-| Power | 2.91 mW |  | 3.6 mW | met | core extracted |
-| kT/C noise at 105 C (estimate from .noise) | 77.9 uV | 82.3 uV (fs_hot) | 100 uV | met | core extracted |
-| Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 202 uV | 229 uV (ff_hot) | 250 uV | met | core extracted |
-| VTRIM deviation at the read (own) | 0.020 mV | 0.045 mV (ss_hot) | 0.05 mV | met | core extracted |
+| Held error over the input range | 2.55 mV | 3.88 mV (ff_hot) | 15 mV | met | core extracted |
+| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.7 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.7 dB (fs_hot) | -80 dB | met | core extracted |
+| Held-sample THD, 4.84 MHz | -69.4 dBc | -62.0 dBc (ss_hot) | -60 dBc | met | core extracted |
+| Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -69.7 to -67.4 dBc | -62.1 dBc (fs_hot) | -60 dBc | met | core extracted |
+| Settling 40 ns after hold | 0.006 mV | 0.025 mV (ff_hot) | 0.25 mV | met | core extracted |
+| Offset before trim, mean ± 3 sigma (30 samples) | -7.54 to 4.13 mV |  | ±15 mV | met | core extracted |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.805 mV worst |  | 1.5 mV | met | core extracted |
+| Phase margin, track / hold | 74.4 / 75.3 deg | 64.2 (fs_hot) / 66.2 deg (ff_hot) | 60 deg | met | core extracted |
+| Power | 3.23 mW |  | 3.6 mW | met | core extracted |
+| kT/C noise at 105 C (estimate from .noise) | 78.7 uV | 83.2 uV (fs_hot) | 100 uV | met | core extracted |
+| Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 212 uV | 239 uV (ff_hot) | 250 uV | met | core extracted |
+| VTRIM deviation at the read (own) | 0.003 mV | 0.018 mV (ss_hot) | 0.05 mV | met | core extracted |
 | Core hold coupling, H1 - H2 (own, core alone) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
-| Model against transistor feedthrough | 0.250 dB | 0.653 dB (ff_hot) | 2 dB | met | model |
-| Model feedthrough, cancellation target (own) | -90.1 dB | -87.1 dB (fs_hot) | -80 dB | met | model |
-| Model SNDR, 4.84 MHz full scale (stretch) | 56.5 dB | 54.9 dB (fs_hot) | 58 dB | missed | model |
+| Model against transistor feedthrough | 0.274 dB | 0.808 dB (ss_hot) | 2 dB | met | model |
+| Model feedthrough, cancellation target (own) | -90.8 dB | -88.1 dB (fs_hot) | -80 dB | met | model |
+| Model SNDR, 4.84 MHz full scale (stretch) | 56.1 dB | 54.6 dB (fs_hot) | 58 dB | missed | model |
 
 Every row of the specification and every own row is met at the five
 corners. `signoff/pending`, which CI prints, lists the parts of the plan
 that are not built yet (power-down and the drawing of the other blocks and
-of the macro). The output noise in hold fell from 400 to 446 uV to
-191 to 229 uV over the corners (estimate from `.noise`):
-degenerated bleeders, less degeneration of the pairs, input devices at L 1
-with a larger Miller capacitor and a smaller nulling resistor, and filters
-on NB and PL (`doc/failures.rst` 5). The model's SNDR rose from about 50 dB
-to 54.9 to 56.5 dB, still short of the 58 dB stretch goal. The core
-passes DRC with zero errors and matches its schematic in LVS; VIN couples
-4.41 fF onto H1 and 4.42 fF onto H2 in the extraction. Three planted faults
-are caught in CI: `circuit_rz_long` (settling), `circuit_s3_narrow` (a
-replica switch of half width, caught on the transistors and on the model's
-own feedthrough estimate) and `layout_s1_contacts` (the core's coupling
-row).
+of the macro) and the CI time, which is over its aim (section 4).
+
+Held-sample THD with mismatch and DB - DA at a mid-scale input in track,
+per corner. THD and DB - DA come from the CI run above, the 30 samples from
+`make thd-mismatch` (seeds 1 to 30, core extracted). Every sample meets
+-60 dBc.
+
+| Corner | THD | 30 mismatch samples (sigma) | DB - DA |
+|---|---|---|---|
+| tt | -69.4 dBc | -69.7 to -64.5 dBc (1.43 dB) | -1.9 mV |
+| ss_cold | -62.9 dBc | not run | -0.3 mV |
+| ss_hot | -62.0 dBc | not run | -3.7 mV |
+| ff_hot | -66.5 dBc | -70.6 to -61.7 dBc (2.26 dB) | -4.6 mV |
+| fs_hot | -63.2 dBc | -63.4 to -61.2 dBc (0.42 dB) | -1.9 mV |
+
+Before the amplifier and bias were changed for it, 16 samples at fs_hot
+gave -63.0 to -58.4 dBc with 2 over the limit, and DB - DA ran from
+-12.1 mV (ff_hot) to +9.3 mV (ss_cold). `make mismatch-split` gives each
+device group its mismatch alone and shows the mirror's mismatch current as
+the largest share of what is left (`doc/failures.rst` 6). DB - DA meets its
+3 mV aim at tt, ss_cold and fs_hot and misses it by 0.7 and 1.6 mV at
+ss_hot and ff_hot, where the balance was kept for the second harmonic at
+fs_hot. The kit library that sign-off loads gives the res_high_po resistors
+and the MIM capacitors their own local mismatch, so every mismatch sample
+holds it.
+
+The output noise in hold is 203 to 239 uV over the corners (estimate from
+`.noise`). The model's SNDR is 54.6 to 56.1 dB, still short of the 58 dB
+stretch goal. The core passes DRC with zero errors and matches its
+schematic in LVS; VIN couples 4.41 fF onto H1 and 4.42 fF onto H2 in the
+extraction. Three planted faults are caught in CI: `circuit_rz_long`
+(settling), `circuit_s3_narrow` (a replica switch of half width, caught on
+the transistors and on the model's own feedthrough estimate) and
+`layout_s1_contacts` (the core's coupling row).
 
 Runs outside CI are recorded in `doc/records/` with the command that made
 them. `make noise-split` records the output noise and its split at every
-corner. The 30-sample mismatch THD (`make thd-mismatch`, core extracted)
-gives -69.3 to -63.7 dBc. Each block's shortest benches at the crossings of the specification's ranges
-(`make crossings`: ss at 1.62 V and 0 C with res and cap low, ff at 1.62 V
-and 105 C with res and cap high, sf at 1.62 V and 105 C, fs at 1.98 V and
-0 C) meet every row there (worst THD -63.0 dBc, settling 0.042 mV, phase
-margin 70.5 deg, VTRIM deviation 0.041 mV, core coupling -88.2 dB). `make model-records` sweeps
-the model's SNDR and THD over frequency and amplitude and puts the
+corner. Each block's shortest benches at the crossings of the
+specification's ranges (`make crossings`: ss at 1.62 V and 0 C with res and
+cap low, ff at 1.62 V and 105 C with res and cap high, sf at 1.62 V and
+105 C, fs at 1.98 V and 0 C) meet every row there (worst THD -62.9 dBc,
+settling 0.028 mV, phase margin 66.2 deg, VTRIM deviation 0.016 mV, core
+coupling -88.2 dB), with DB - DA from -3.9 to +0.1 mV. `make model-records`
+sweeps the model's SNDR and THD over frequency and amplitude and puts the
 transistor feedthrough beside the model's from 1 to 20 MHz.
 
 ## 2. Getting started
@@ -140,16 +163,17 @@ README command that fails on a fresh clone fails CI.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit 02eac6f, with an empty HOME and nothing
-beside the clone, took 35 min 44 s of wall time and 175 CPU minutes on 8
-cores. The 30-sample mismatch THD and the model records (about 200 CPU
-minutes together) ran beside it for most of that time, so the wall time was
-not measured alone; at the 8 cores' full use the same 175 CPU minutes take
-about 25 minutes, as the previous clean run did with 145 CPU minutes in
-23 min 35 s. It ran `make setup function` and the 211 unit tests, and ended
-`SIGNOFF PASS` for the macro (25 of 25 spec items, 3 of 3 faults caught) and
-for the core. With the core extracted and its fingers merged, a THD run
-costs about 4 minutes and the model bench about 1.5 minutes at each corner;
-the whole 30-sample mismatch THD takes about 14 minutes and
-`make model-records` about 10 minutes on 8 cores. Sign-off spreads the
-corners and the samples of the mismatch rows over the cores.
+`.ci/run` in a fresh clone of commit a646bc0, with an empty HOME, nothing
+beside the clone and nothing else running on the machine, took 35 min 27 s
+of wall time and 241 CPU minutes on 8 cores. It ran `make setup function`
+and the 228 unit tests, and ended `SIGNOFF PASS` for the macro (25 of 25
+spec items in 27.9 minutes, 3 of 3 faults caught in 5.3 minutes) and for the
+core. That is over the 30 minutes that the specification aims at, and is
+listed in `signoff/pending`. By the run folders, the THD bench takes 104
+CPU minutes (21 runs, 8 of them the new mismatch samples at fs_hot), the
+trim 68 minutes (20 parts of 10 transients each), the model 13, the DAC
+bench 10, the offset 9 and everything else 15 minutes. A THD run at tt
+alone costs 3.5 minutes, against 3.0 minutes before the amplifier and bias
+were enlarged. The whole `make thd-mismatch` (90 THD runs) takes about
+60 minutes and `make model-records` about 10 minutes on 8 cores. Sign-off
+spreads the corners and the samples of the mismatch rows over the cores.
