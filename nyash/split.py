@@ -164,20 +164,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nyash.split",
                                      description="Static bow with mismatch in one device group at a time.")
     parser.add_argument("--groups", default="all," + ",".join(GROUPS) + ",rest,none")
-    parser.add_argument("--post", metavar="FILE", help="only read a bow.dat in $SIGNOFF_DIR")
     args = parser.parse_args(argv)
-    if args.post:
-        try:
-            found = read_bow(Path(os.environ["SIGNOFF_DIR"]) / args.post)
-        except KeyError:
-            print("error: SIGNOFF_DIR is not set; run under signoff sim", file=sys.stderr)
-            return 1
-        except (SplitError, OSError, ValueError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
-        for name in ("offset_mv", "h2_uv", "h3_uv", "hd2_dbc", "db_da_mv"):
-            print(f"{name} = {found[name]:.6g}")
-        return 0
+
     try:
         header = os.environ["SIGNOFF_HEADER"]
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()

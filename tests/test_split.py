@@ -151,10 +151,3 @@ def test_bow_file_missing_column_fails(tmp_path):
     with pytest.raises(Exception, match="da_node"):
         split.read_bow(tmp_path / "bow.dat")
 
-
-def test_post_reads_the_run_folder(tmp_path, monkeypatch, capsys):
-    write_bow(tmp_path / "bow.dat", VIN, VIN - 1e-3, np.full(VIN.size, 0.5), np.full(VIN.size, 0.5))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert split.main(["--post", "bow.dat"]) == 0
-    out = capsys.readouterr().out
-    assert "offset_mv = -1" in out and "db_da_mv = 0" in out
