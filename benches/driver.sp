@@ -12,7 +12,11 @@ rsup     vsup     vdd      0.1
 vclk_s   clk_s    0        pulse(0 {vdd} 50n 200p 200p 49.8n 100n)
 rclk     clk_s    clk      100
 
-xdut     vdd 0 clk trk trk_b hold  nyash_driver
+* power-down held low
+vpd_s    pd_s     0        0
+rpd      pd_s     pd       1k
+
+xdut     vdd 0 clk trk trk_b hold pd  nyash_driver
 
 * ---------------------------------------------------------------- switch load
 * NMOS and PMOS of the two sample switches and the charge-cancelling

@@ -12,11 +12,11 @@
 * the feedback input of pair 2 (core pin VOUT) is fed from FB. A 1 GH choke
 * closes the loop at DC only, and the test signal enters FB through 1 F.
 .subckt nyash_th VDD VSS VIN VREF TRIM_LO TRIM_HI IBIAS CLK
-+ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT HOLD
++ TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VOUT HOLD PD
 xcore   VDD VSS VIN VREF VTRIM FB TRK TRK_B PB DA DB              nyash_core
-xamp    VDD VSS DA DB PL NB VOUT                                nyash_amp
-xbias   VDD VSS IBIAS PB PL NB VREF                             nyash_bias
-xdriver VDD VSS CLK TRK TRK_B HOLD                              nyash_driver
+xamp    VDD VSS DA DB PL NB VOUT PD                             nyash_amp
+xbias   VDD VSS IBIAS PB PL NB VREF PD                          nyash_bias
+xdriver VDD VSS CLK TRK TRK_B HOLD PD                           nyash_driver
 xtrim   VDD VSS TRIM_LO TRIM_HI TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VTRIM
 +       nyash_trimdac
 lbreak  VOUT FB 1g

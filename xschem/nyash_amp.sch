@@ -12,6 +12,7 @@ C {ipin.sym} -600 -110 0 0 {name=p4 lab=DB}
 C {ipin.sym} -600 -80 0 0 {name=p5 lab=PL}
 C {ipin.sym} -600 -50 0 0 {name=p6 lab=NB}
 C {opin.sym} -600 -20 0 0 {name=p7 lab=VOUT}
+C {ipin.sym} -600 10 0 0 {name=p8 lab=PD}
 T {mirror} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MM1 L=1 W=140 nf=14 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=DA}
@@ -84,3 +85,10 @@ C {capa.sym} 400 950 0 0 {name=CW3 m=1 value=10f}
 C {lab_pin.sym} 400 920 0 0 {name=l40 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 400 980 0 0 {name=l41 sig_type=std_logic lab=VSS}
 T {DB route from the core} 440 985 0 0 0.15 0.15 {}
+T {power-down} 600 600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MPDO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 670 0 0 {name=l42 sig_type=std_logic lab=VOUT}
+C {lab_pin.sym} 620 730 0 0 {name=l43 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 700 0 0 {name=l44 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 620 700 0 0 {name=l45 sig_type=std_logic lab=VSS}
+T {VOUT to VSS in power-down; holds 4 mV against ML's 0.8 uA leakage at ff_hot, adds 2 fF to VOUT} 640 735 0 0 0.15 0.15 {}

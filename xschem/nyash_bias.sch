@@ -12,6 +12,7 @@ C {opin.sym} -600 -110 0 0 {name=p4 lab=PB}
 C {opin.sym} -600 -80 0 0 {name=p5 lab=PL}
 C {opin.sym} -600 -50 0 0 {name=p6 lab=NB}
 C {ipin.sym} -600 -20 0 0 {name=p7 lab=VREF}
+C {ipin.sym} -600 10 0 0 {name=p8 lab=PD}
 T {reference} 0 -150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MR L=2 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=VDD}
@@ -22,7 +23,7 @@ T {takes the 10 uA bench current; L 2 for matching} 40 35 0 0 0.15 0.15 {}
 T {tail bias} 0 120 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 220 0 0 {name=MC1 L=2 W=200 nf=20 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 190 0 0 {name=l5 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 250 0 0 {name=l6 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 20 250 0 0 {name=l6 sig_type=std_logic lab=N1S}
 C {lab_pin.sym} -20 220 0 0 {name=l7 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 220 0 0 {name=l8 sig_type=std_logic lab=VDD}
 T {50 uA copy} 40 255 0 0 0.15 0.15 {}
@@ -53,7 +54,7 @@ T {input-device replica at VREF: TD sits at the tail node at mid-scale, so MD se
 T {bleeder bias} 0 350 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 450 0 0 {name=MC2 L=2 W=400 nf=40 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 420 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 20 480 0 0 {name=l22 sig_type=std_logic lab=NBD}
+C {lab_pin.sym} 20 480 0 0 {name=l22 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} -20 450 0 0 {name=l23 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 450 0 0 {name=l24 sig_type=std_logic lab=VDD}
 T {100 uA copy} 40 485 0 0 0.15 0.15 {}
@@ -99,3 +100,53 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 900 700 0 0 {name=CPL model=cap_mim_m3_1 W=39 
 C {lab_pin.sym} 900 670 0 0 {name=l48 sig_type=std_logic lab=PL}
 C {lab_pin.sym} 900 730 0 0 {name=l49 sig_type=std_logic lab=VDD}
 T {3 pF: ML copies PL 6 to 1, so its noise is filtered here} 940 735 0 0 0.15 0.15 {}
+T {power-down} 0 850 0 0 0.3 0.3 {}
+T {CNB and CPL stay on their lines and discharge: on their 100 uA branches NB and PL are back in about 0.1 us} 0 890 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 950 0 0 {name=MSC1 L=0.5 W=20 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 920 0 0 {name=l54 sig_type=std_logic lab=N1S}
+C {lab_pin.sym} 20 980 0 0 {name=l55 sig_type=std_logic lab=N1}
+C {lab_pin.sym} -20 950 0 0 {name=l56 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 20 950 0 0 {name=l57 sig_type=std_logic lab=VDD}
+T {opens the 50 uA copy; L 0.5 because it holds off the full supply; 60 mV drop at ss_cold} 40 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 950 0 0 {name=MSC2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 320 920 0 0 {name=l58 sig_type=std_logic lab=NBS}
+C {lab_pin.sym} 320 980 0 0 {name=l59 sig_type=std_logic lab=NBD}
+C {lab_pin.sym} 280 950 0 0 {name=l60 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 320 950 0 0 {name=l61 sig_type=std_logic lab=VDD}
+T {opens the 100 uA copy, as MSC1; the gate line IBIAS stays biased, so MC1 and MC2 wake at once} 340 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 950 0 0 {name=MPN1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 920 0 0 {name=l62 sig_type=std_logic lab=N1}
+C {lab_pin.sym} 620 980 0 0 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 580 950 0 0 {name=l64 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 620 950 0 0 {name=l65 sig_type=std_logic lab=VSS}
+T {N1 to VSS: MN2 off, so PB is free to rise} 640 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 950 0 0 {name=MPNB L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 920 0 0 {name=l66 sig_type=std_logic lab=NBD}
+C {lab_pin.sym} 920 980 0 0 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 950 0 0 {name=l68 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 920 950 0 0 {name=l69 sig_type=std_logic lab=VSS}
+T {NBD to VSS: MN3 off; NB follows through RNF, so the bleeders turn off} 940 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 950 0 0 {name=MPPB L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1220 920 0 0 {name=l70 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1220 980 0 0 {name=l71 sig_type=std_logic lab=PB}
+C {lab_pin.sym} 1180 950 0 0 {name=l72 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1220 950 0 0 {name=l73 sig_type=std_logic lab=VDD}
+T {PB to VDD: the tails turn off} 1240 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 950 0 0 {name=MPPL L=0.5 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 920 0 0 {name=l74 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 980 0 0 {name=l75 sig_type=std_logic lab=PL}
+C {lab_pin.sym} 1480 950 0 0 {name=l76 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 1520 950 0 0 {name=l77 sig_type=std_logic lab=VDD}
+T {PL to VDD: ML turns off} 1540 985 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 1150 0 0 {name=MPI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 1120 0 0 {name=l86 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 620 1180 0 0 {name=l87 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 580 1150 0 0 {name=l88 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 620 1150 0 0 {name=l89 sig_type=std_logic lab=VDD}
+T {PD inverter; off across the full supply in power-down, so L 0.5} 640 1185 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 1150 0 0 {name=MNI L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 920 1120 0 0 {name=l90 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 920 1180 0 0 {name=l91 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 1150 0 0 {name=l92 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 920 1150 0 0 {name=l93 sig_type=std_logic lab=VSS}
+T {PD inverter} 940 1185 0 0 0.15 0.15 {}

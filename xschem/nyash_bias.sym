@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=VDD dir=inout}
 T {VDD} -75 -6 0 0 0.2 0.2 {}
@@ -29,5 +29,8 @@ T {NB} -75 94 0 0 0.2 0.2 {}
 L 4 -100 120 -80 120 {}
 B 5 -102.5 117.5 -97.5 122.5 {name=VREF dir=in}
 T {VREF} -75 114 0 0 0.2 0.2 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=PD dir=in}
+T {PD} -75 134 0 0 0.2 0.2 {}
 T {@symname} -80 -40 0 0 0.3 0.3 {}
 T {@name} 40 -40 0 0 0.2 0.2 {}

@@ -10,13 +10,13 @@ nyash_driver.sch : non-overlap switch driver
 ----------------------------------------------------------------------------} -400 -560 0 0 0.4 0.4 {}
 T {Clock input buffer} 80 -400 0 0 0.4 0.4 {}
 T {sharpens the 200 ps host edge} 310 -210 0 0 0.2 0.2 {}
-T {light load on the CLK pin} 310 -50 0 0 0.2 0.2 {}
-T {fanout about 4} 960 -210 0 0 0.2 0.2 {}
+T {light load on the CLK pin, in series with MN1P} 310 -50 0 0 0.2 0.2 {}
+T {fanout about 4; L 0.35, off across the full supply in power-down} 960 -210 0 0 0.2 0.2 {}
 T {fanout about 4} 960 -50 0 0 0.2 0.2 {}
 T {fast trk_off rise into the MNTRK gate} 1610 -210 0 0 0.2 0.2 {}
 T {matches MP3 for the track edge} 1610 -50 0 0 0.2 0.2 {}
 T {TRK output stage} 80 300 0 0 0.4 0.4 {}
-T {gated by clk_b, so it is off before MNTRK turns on} 310 440 0 0 0.2 0.2 {}
+T {gated by clk_b, so it is off before MNTRK turns on; L 0.35, off across the full supply in power-down} 310 440 0 0 0.2 0.2 {}
 T {TRK rise waits for hold_late} 310 560 0 0 0.2 0.2 {}
 T {output NMOS, TRK fall under 50 ps at ss_hot} 310 740 0 0 0.2 0.2 {}
 T {keeper, TRK is already low when it turns on} 960 740 0 0 0.2 0.2 {}
@@ -45,12 +45,12 @@ T {long L, 1.6 ns non-overlap at ff 1.98 V 0 C} 960 1540 0 0 0.2 0.2 {}
 T {long L, 1.6 ns non-overlap at ff 1.98 V 0 C} 960 1700 0 0 0.2 0.2 {}
 T {long L, 1.6 ns non-overlap at ff 1.98 V 0 C} 1610 1540 0 0 0.2 0.2 {}
 T {long L, 1.6 ns non-overlap at ff 1.98 V 0 C} 1610 1700 0 0 0.2 0.2 {}
-T {minimum logic} 2260 1540 0 0 0.2 0.2 {}
+T {L 0.35, off across the full supply in power-down} 2260 1540 0 0 0.2 0.2 {}
 T {minimum logic} 2260 1700 0 0 0.2 0.2 {}
 N 220 -200 250 -200 {lab=VDD}
 N 220 -40 250 -40 {lab=VSS}
 N 220 -230 220 -250 {lab=VDD}
-N 220 -10 220 10 {lab=VSS}
+N 220 -10 220 10 {lab=nand_mid}
 N 220 -170 220 -120 {lab=clk_b}
 N 220 -120 220 -70 {lab=clk_b}
 N 180 -200 180 -120 {lab=CLK}
@@ -220,10 +220,11 @@ C {ipin.sym} -300 -120 0 0 {name=p3 lab=CLK}
 C {opin.sym} -300 -80 0 0 {name=p4 lab=TRK}
 C {opin.sym} -300 -40 0 0 {name=p5 lab=TRK_B}
 C {opin.sym} -300 0 0 0 {name=p6 lab=HOLD}
+C {ipin.sym} -300 40 0 0 {name=p7 lab=PD}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -200 0 0 {name=MP1
 L=0.15
-W=4
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -237,7 +238,7 @@ spiceprefix=X
 C {lab_pin.sym} 250 -200 0 1 {name=l1 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -40 0 0 {name=MN1
 L=0.15
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,11 +252,11 @@ spiceprefix=X
 }
 C {lab_pin.sym} 250 -40 0 1 {name=l2 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 220 -250 0 1 {name=l3 sig_type=std_logic lab=VDD}
-C {lab_pin.sym} 220 10 0 1 {name=l4 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 220 10 0 1 {name=l4 sig_type=std_logic lab=nand_mid}
 C {lab_pin.sym} 120 -120 0 0 {name=l5 sig_type=std_logic lab=CLK}
 C {lab_pin.sym} 280 -120 0 1 {name=l6 sig_type=std_logic lab=clk_b}
 C {sky130_fd_pr/pfet_01v8.sym} 850 -200 0 0 {name=MP2
-L=0.15
+L=0.35
 W=12
 nf=2
 mult=1
@@ -323,9 +324,9 @@ C {lab_pin.sym} 1520 10 0 1 {name=l16 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -120 0 0 {name=l17 sig_type=std_logic lab=clk_buf}
 C {lab_pin.sym} 1580 -120 0 1 {name=l18 sig_type=std_logic lab=trk_off}
 C {sky130_fd_pr/pfet_01v8.sym} 200 450 0 0 {name=MPTRK1
-L=0.15
-W=8
-nf=2
+L=0.35
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -520,7 +521,7 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 3500 750 0 1 {name=l48 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2820 400 0 1 {name=l49 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 400 0 1 {name=l49 sig_type=std_logic lab=hold_top}
 C {lab_pin.sym} 2820 800 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3470 800 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2740 450 0 0 {name=l52 sig_type=std_logic lab=clk_buf}
@@ -768,7 +769,7 @@ C {lab_pin.sym} 1520 1760 0 1 {name=l97 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 1630 0 0 {name=l98 sig_type=std_logic lab=hold_d2}
 C {lab_pin.sym} 1580 1630 0 1 {name=l99 sig_type=std_logic lab=hold_late_b}
 C {sky130_fd_pr/pfet_01v8.sym} 2150 1550 0 0 {name=MPDH4
-L=0.15
+L=0.35
 W=2
 nf=1
 mult=1
@@ -801,3 +802,41 @@ C {lab_pin.sym} 2170 1500 0 1 {name=l102 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 2170 1760 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2070 1630 0 0 {name=l104 sig_type=std_logic lab=hold_late_b}
 C {lab_pin.sym} 2230 1630 0 1 {name=l105 sig_type=std_logic lab=hold_late}
+T {Power-down} 80 1900 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2050 0 0 {name=MP1P L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2020 0 0 {name=l106 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 220 2080 0 0 {name=l107 sig_type=std_logic lab=clk_b}
+C {lab_pin.sym} 180 2050 0 0 {name=l108 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 220 2050 0 0 {name=l109 sig_type=std_logic lab=VDD}
+T {with MN1P makes the input a NAND, so PD holds clk_b high and the driver static in its hold state} 240 2085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 850 2050 0 0 {name=MN1P L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 870 2020 0 0 {name=l110 sig_type=std_logic lab=nand_mid}
+C {lab_pin.sym} 870 2080 0 0 {name=l111 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 830 2050 0 0 {name=l112 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 870 2050 0 0 {name=l113 sig_type=std_logic lab=VSS}
+T {series with MN1, sized with it for the track edge} 890 2085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 2050 0 0 {name=MPHOLDP L=0.35 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1520 2020 0 0 {name=l114 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 1520 2080 0 0 {name=l115 sig_type=std_logic lab=hold_top}
+C {lab_pin.sym} 1480 2050 0 0 {name=l116 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 1520 2050 0 0 {name=l117 sig_type=std_logic lab=VDD}
+T {opens the HOLD pull-up; L 0.35 because it holds off the full supply} 1540 2085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2150 2050 0 0 {name=MNHOLDP L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2170 2020 0 0 {name=l118 sig_type=std_logic lab=HOLD}
+C {lab_pin.sym} 2170 2080 0 0 {name=l119 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2130 2050 0 0 {name=l120 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2170 2050 0 0 {name=l121 sig_type=std_logic lab=VSS}
+T {HOLD low in power-down} 2190 2085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2800 2050 0 0 {name=MPIN L=0.35 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2820 2020 0 0 {name=l122 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} 2820 2080 0 0 {name=l123 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 2780 2050 0 0 {name=l124 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 2820 2050 0 0 {name=l125 sig_type=std_logic lab=VDD}
+T {PD inverter; L 0.35 because it holds off the full supply} 2840 2085 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3450 2050 0 0 {name=MNIN L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3470 2020 0 0 {name=l126 sig_type=std_logic lab=PDB}
+C {lab_pin.sym} 3470 2080 0 0 {name=l127 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3430 2050 0 0 {name=l128 sig_type=std_logic lab=PD}
+C {lab_pin.sym} 3470 2050 0 0 {name=l129 sig_type=std_logic lab=VSS}
+T {PD inverter} 3490 2085 0 0 0.15 0.15 {}
+T {In power-down every minimum-length PMOS is either on or has its drain at VDD; MP2, MPTRK1, MPDH4 and MPHOLDP, which hold off the full supply, are L 0.35} 80 2250 0 0 0.2 0.2 {}

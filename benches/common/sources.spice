@@ -25,8 +25,9 @@ vthi_s   thi_s    0        0.47
 rthi     thi_s    trim_hi  100
 
 * bias current, drawn out of the pin
-ibias    ibias    0        10u
-ribias   ibias    0        10meg
+ibias    ibias_m  0        10u
+ribias   ibias_m  0        10meg
+vibias   ibias    ibias_m  0
 
 * static trim code, ramped with the supply
 vb5      b5_s     0        pwl 0 {supply_start*b5} {t_ramp} {vdd*b5}
@@ -42,9 +43,16 @@ rb2      b2_s     trim2    1k
 rb1      b1_s     trim1    1k
 rb0      b0_s     trim0    1k
 
+* power-down, low for the whole run unless a deck sets pd_rise and pd_fall
+* after including this file (the last .param wins)
+.param pd_rise   = 1
+.param pd_fall   = 2
+vpd_s    pd_s     0        pwl 0 0 {pd_rise} 0 {pd_rise+200p} {vdd} {pd_fall} {vdd} {pd_fall+200p} 0
+rpd      pd_s     pd       1k
+
 * loads
 cload    vout     0        2p
 chold    hold     0        20f
 
 * macro
-xdut vdd 0 vin vref trim_lo trim_hi ibias clk trim5 trim4 trim3 trim2 trim1 trim0 vout hold nyash_th
+xdut vdd 0 vin vref trim_lo trim_hi ibias clk trim5 trim4 trim3 trim2 trim1 trim0 vout hold pd nyash_th
