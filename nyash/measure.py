@@ -217,3 +217,57 @@ def settling_errors(t, v, edges, read_delay, final_window):
     reads = sample_at(t, v, edges + read_delay)
     finals = np.array([_window_mean(t, v, edge + begin, edge + end) for edge in edges])
     return np.abs(reads - finals)
+
+
+# ---------------------------------------------------------------- power-down
+
+def window_mean(t, v, start, stop):
+    """Mean of v from start to stop, by the trapezoid rule."""
+    t, v = _trace(t, v)
+    start = _finite("start", start)
+    stop = _finite("stop", stop)
+    if not t[0] <= start < stop <= t[-1]:
+        raise ValueError(f"window {start:.6g} s to {stop:.6g} s is not inside "
+                         f"the record ({t[0]:.6g} s to {t[-1]:.6g} s)")
+    return float(_window_mean(t, v, start, stop))
+
+
+def wake_time(t, v, edges, read_delay, asleep, wake, period, tolerance):
+    """Time from wake to the first read after which every read is settled.
+
+    The input repeats every period samples, so the last period reads before
+    the macro goes to sleep are the settled reference, and each read after
+    wake is compared with the reference read of its own phase. Returns the
+    time and the error of every read after wake.
+    """
+    t, v = _trace(t, v)
+    edges = np.atleast_1d(np.asarray(edges, dtype=float))
+    read_delay = _finite("read_delay", read_delay)
+    asleep = _finite("asleep", asleep)
+    wake = _finite("wake", wake)
+    tolerance = _finite("tolerance", tolerance)
+    if int(period) != period or period < 1:
+        raise ValueError(f"period must be a positive integer, got {period}")
+    if tolerance <= 0:
+        raise ValueError(f"tolerance must be positive, got {tolerance}")
+    if not asleep < wake:
+        raise ValueError(f"wake at {wake:.6g} s is not after sleep at {asleep:.6g} s")
+    period = int(period)
+
+    before = np.flatnonzero(edges + read_delay < asleep)
+    after = np.flatnonzero(edges > wake)
+    if before.size < period:
+        raise ValueError(f"{before.size} reads before sleep, {period} needed")
+    if after.size == 0:
+        raise ValueError("no sample edge after wake")
+    reference = before[-period:]
+    reads = sample_at(t, v, edges + read_delay)
+    errors = np.abs(reads[after] - reads[reference[(after - reference[0]) % period]])
+
+    # the first read from which every later one is inside the tolerance
+    outside = np.flatnonzero(errors > tolerance)
+    first = 0 if outside.size == 0 else int(outside[-1]) + 1
+    if first == after.size:
+        raise ValueError(f"the last read after wake is still {errors[-1]:.3g} V from "
+                         f"its reference, so nothing settled")
+    return edges[after[first]] + read_delay - wake, errors

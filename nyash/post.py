@@ -12,6 +12,11 @@ from nyash import measure
 from nyash.wavefile import read_wrdata
 
 
+# The power-down current is read over whole clock periods that end at least
+# 5 ns before PD falls, so that the charge of the PD edge is not counted.
+PD_GUARD = 5e-9
+
+
 class PostError(Exception):
     pass
 
@@ -96,6 +101,41 @@ def settle(args):
     return figures
 
 
+def powerdown(args):
+    names = [args.clock, args.output, args.pd, args.hold, args.supply]
+    data = read_wrdata(_run_file(args.file), names)
+    time = data["time"]
+    half = _supply(args) / 2
+
+    # one power-down pulse
+    rises = measure.crossings(time, data[args.pd], half, "rise")
+    falls = measure.crossings(time, data[args.pd], half, "fall")
+    if rises.size != 1 or falls.size != 1 or not rises[0] < falls[0]:
+        raise PostError(f"{args.file}: {args.pd} must rise once and then fall once, "
+                        f"it rises {rises.size} and falls {falls.size} times")
+    asleep, wake = rises[0], falls[0]
+
+    # asleep, over whole clock periods
+    edges = measure.crossings(time, data[args.clock], half, "fall")
+    inside = edges[(edges >= asleep + args.after) & (edges <= wake - PD_GUARD)]
+    if inside.size < 2:
+        raise PostError(f"{args.file}: no whole clock period from {1e6 * args.after:.3g} us "
+                        f"after {args.pd} rises to its fall")
+    start, stop = inside[0], inside[-1]
+    current = measure.window_mean(time, data[args.supply], start, stop)
+    vout = measure.window_mean(time, data[args.output], start, stop)
+    hold = data[args.hold][(time >= start) & (time <= stop)].max()
+
+    # awake
+    wake_s, errors = measure.wake_time(time, data[args.output], edges, args.delay, asleep,
+                                       wake, args.period, args.tolerance)
+    print(f"{args.file}: current from {1e6 * start:.4g} to {1e6 * stop:.4g} us; errors "
+          "after wake (mV) " + " ".join(f"{1e3 * error:.3f}" for error in errors),
+          file=sys.stderr)
+    return [("pd_current_ua", current), ("pd_vout_mv", 1e3 * vout), ("pd_hold_v", hold),
+            ("wake_us", 1e6 * wake_s), ("wake_first_error_mv", 1e3 * errors[0])]
+
+
 # ---------------------------------------------------------------- command line
 
 def _count(text):
@@ -155,6 +195,23 @@ def _parser():
                          metavar=("BEGIN", "END"))
     command.add_argument("--edges", type=_positive, required=True)
     command.add_argument("--name", default="error_mv", help="figure name, in mV")
+
+    # powerdown
+    command = commands.add_parser("powerdown", help="power-down current and wake time")
+    command.set_defaults(handler=powerdown)
+    command.add_argument("--file", required=True)
+    command.add_argument("--clk", dest="clock", required=True)
+    command.add_argument("--out", dest="output", required=True)
+    command.add_argument("--pd", required=True)
+    command.add_argument("--hold", required=True)
+    command.add_argument("--supply", required=True, help="supply current in uA")
+    command.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
+    command.add_argument("--after", type=float, required=True,
+                         help="current read from this long after PD rises, s")
+    command.add_argument("--delay", type=float, required=True)
+    command.add_argument("--period", type=_positive, required=True,
+                         help="samples after which the input repeats")
+    command.add_argument("--tolerance", type=float, required=True, help="V")
     return parser
 
 

@@ -206,3 +206,86 @@ def test_settling_rejects():
         measure.settling_errors(t, v, [], 40e-9, (300e-9, 400e-9))
     with pytest.raises(ValueError, match="open before"):
         measure.settling_errors(t, v, edges, 40e-9, (400e-9, 300e-9))
+
+
+# ---------------------------------------------------------------- power-down
+
+def test_window_mean_of_ramp():
+    t = np.linspace(0, 10e-9, 11)
+    assert measure.window_mean(t, 2 * t / 10e-9, 2.5e-9, 7.5e-9) == pytest.approx(1.0)
+    assert measure.window_mean(t, np.full(11, -3.0), 0, 10e-9) == pytest.approx(-3.0)
+
+
+def test_window_mean_rejects_outside():
+    t = np.linspace(0, 10e-9, 11)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.window_mean(t, t, 5e-9, 12e-9)
+    with pytest.raises(ValueError, match="not inside"):
+        measure.window_mean(t, t, 6e-9, 5e-9)
+
+
+PHASES = np.array([0.45, 0.60, 0.31, 0.52, 0.38, 0.63, 0.27, 0.49])
+EDGES = 50e-9 + 100e-9 * np.arange(30)          # sleep at 1.2 us, wake at 1.6 us
+
+
+def staircase(values, edges):
+    t = np.sort(np.concatenate([[0.0], edges + 1e-12, edges + 99e-9]))
+    v = np.concatenate([[values[0]], np.repeat(values, 2)])
+    return t, v
+
+
+def held(offsets):
+    """Every phase value, asleep (0 V) from 1.2 to 1.6 us, plus offsets."""
+    values = PHASES[np.arange(30) % 8] + np.asarray(offsets)
+    values[(EDGES > 1.2e-6) & (EDGES < 1.6e-6)] = 0.0
+    return staircase(values, EDGES)
+
+
+def wake(t, v):
+    return measure.wake_time(t, v, EDGES, 40e-9, 1.2e-6, 1.6e-6, 8, 0.25e-3)
+
+
+@pytest.mark.parametrize("tau, sign, expected", [(100e-9, 1, 0.39e-6), (200e-9, 1, 0.79e-6),
+                                                 (100e-9, -1, 0.39e-6)])
+def test_wake_time_of_exponential(tau, sign, expected):
+    late = np.clip(EDGES + 40e-9 - 1.6e-6, 0, None)
+    offsets = np.where(EDGES > 1.6e-6, sign * 10e-3 * np.exp(-late / tau), 0.0)
+    time, errors = wake(*held(offsets))
+    assert time == pytest.approx(expected, abs=1e-12)
+    assert errors.size == 14
+    assert errors[0] == pytest.approx(10e-3 * np.exp(-90e-9 / tau), rel=1e-3)
+
+
+@pytest.mark.parametrize("late, sizes", [(19, [2e-3, -1e-3]), (23, [2e-3, -1e-3]),
+                                         (23, [-0.5e-3, 3e-3])])
+def test_wake_time_waits_for_the_last_excursion(late, sizes):
+    offsets = np.zeros(30)
+    offsets[[17, late]] = sizes
+    time, _ = wake(*held(offsets))
+    assert time == pytest.approx(EDGES[late + 1] + 40e-9 - 1.6e-6, abs=1e-12)
+
+
+def test_wake_time_compares_with_the_phase_before_sleep():
+    # a lasting shift after wake never settles, although it repeats itself
+    offsets = np.where(EDGES > 1.6e-6, 1e-3, 0.0)
+    with pytest.raises(ValueError, match="nothing settled"):
+        wake(*held(offsets))
+    # an output that stays asleep never settles either
+    values = PHASES[np.arange(30) % 8].copy()
+    values[EDGES > 1.2e-6] = 0.0
+    with pytest.raises(ValueError, match="nothing settled"):
+        wake(*staircase(values, EDGES))
+
+
+def test_wake_time_rejects():
+    t, v = held(np.zeros(30))
+    with pytest.raises(ValueError, match="reads before sleep, 8 needed"):
+        measure.wake_time(t, v, EDGES, 40e-9, 0.6e-6, 1.6e-6, 8, 0.25e-3)
+    with pytest.raises(ValueError, match="no sample edge after wake"):
+        measure.wake_time(t, v, EDGES, 40e-9, 1.2e-6, 3.1e-6, 8, 0.25e-3)
+    with pytest.raises(ValueError, match="not after sleep"):
+        measure.wake_time(t, v, EDGES, 40e-9, 1.6e-6, 1.2e-6, 8, 0.25e-3)
+    with pytest.raises(ValueError, match="positive integer"):
+        measure.wake_time(t, v, EDGES, 40e-9, 1.2e-6, 1.6e-6, 7.5, 0.25e-3)
+    with pytest.raises(ValueError, match="tolerance"):
+        measure.wake_time(t, v, EDGES, 40e-9, 1.2e-6, 1.6e-6, 8, 0.0)

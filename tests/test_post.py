@@ -224,6 +224,74 @@ def test_settle_too_few_edges(tmp_path):
     assert "3 needed" in failed(post(tmp_path, *SETTLE_ARGS, "--edges", "3"))
 
 
+# ---------------------------------------------------------------- powerdown
+
+PHASES = np.array([0.45, 0.60, 0.31, 0.52, 0.38, 0.63, 0.27, 0.49])
+
+
+def powerdown_record(path, pd_rise=1.47e-6, pd_fall=2.72e-6, asleep_ua=0.4, tau=100e-9,
+                     step=10e-3):
+    """Clock from 0.3 us, PD high between pd_rise and pd_fall, held output that
+    settles exponentially after PD falls, 2 ns grid."""
+    t = np.arange(0, 4.0e-6 + 1e-12, 2e-9)
+    clock = np.where(((t - 0.3e-6) % 100e-9 < 50e-9) & (t >= 0.3e-6), VDD, 0.0)
+    pd = np.where((t >= pd_rise) & (t < pd_fall), VDD, 0.0)
+    hold = np.where(pd > 0, 0.0, VDD - clock)
+    supply = np.where(pd > 0, asleep_ua, 900.0)
+    supply[(t >= pd_rise) & (t < pd_rise + 0.2e-6)] = 50.0
+
+    # held output: the phase value of the last sample, settling after wake
+    falls = 0.35e-6 + 100e-9 * np.arange(37)
+    index = np.maximum(np.searchsorted(falls, t, side="right") - 1, 0)
+    settle = step * np.exp(-(falls[index] + 40e-9 - pd_fall) / tau)
+    vout = PHASES[index % 8] + np.where(falls[index] > pd_fall, settle, 0.0)
+    vout[pd > 0] = 0.002
+    write_wrdata(path, {"time": t, "clk_pin": clock, "vout_node": vout, "pd_pin": pd,
+                        "hold_pin": hold, "supply_ua": supply})
+
+
+PD_ARGS = ["powerdown", "--file", "pd.dat", "--clk", "clk_pin", "--out", "vout_node",
+           "--pd", "pd_pin", "--hold", "hold_pin", "--supply", "supply_ua", "--vdd", "1.8",
+           "--after", "1e-6", "--delay", "40e-9", "--period", "8", "--tolerance", "0.25e-3"]
+
+
+@pytest.mark.parametrize("tau, step, wake", [(100e-9, 10e-3, 0.37), (200e-9, 10e-3, 0.77),
+                                             (100e-9, -10e-3, 0.37)])
+def test_powerdown(tmp_path, tau, step, wake):
+    powerdown_record(tmp_path / "pd.dat", tau=tau, step=step)
+    result = figures(post(tmp_path, *PD_ARGS))
+    assert result["pd_current_ua"] == pytest.approx(0.4, rel=1e-6)
+    assert result["pd_vout_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert result["pd_hold_v"] == 0
+    assert result["wake_us"] == pytest.approx(wake, abs=3e-3)
+    assert result["wake_first_error_mv"] == pytest.approx(10 * math.exp(-70e-9 / tau), rel=1e-2)
+
+
+def test_powerdown_reads_current_late(tmp_path):
+    powerdown_record(tmp_path / "pd.dat", pd_rise=1.5e-6)
+    result = figures(post(tmp_path, *PD_ARGS))
+    assert result["pd_current_ua"] == pytest.approx(0.4, rel=1e-6)
+    args = list(PD_ARGS)
+    args[args.index("--after") + 1] = "0.1e-6"
+    early = figures(post(tmp_path, *args))
+    assert early["pd_current_ua"] > 2
+
+
+@pytest.mark.parametrize("rise, fall, message", [
+    (1.47e-6, 2.52e-6, "no whole clock period"),
+    (2.72e-6, 1.47e-6, "must rise once and then fall once"),
+    (0.95e-6, 2.72e-6, "reads before sleep, 8 needed"),
+])
+def test_powerdown_rejects(tmp_path, rise, fall, message):
+    powerdown_record(tmp_path / "pd.dat", pd_rise=rise, pd_fall=fall)
+    assert message in failed(post(tmp_path, *PD_ARGS))
+
+
+def test_powerdown_never_settles(tmp_path):
+    powerdown_record(tmp_path / "pd.dat", tau=2e-6)
+    assert "nothing settled" in failed(post(tmp_path, *PD_ARGS))
+
+
 # ---------------------------------------------------------------- failures
 
 def test_missing_run_folder_variable(tmp_path):
