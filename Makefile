@@ -104,8 +104,8 @@ define record
 	    --command "make $(5) (signoff sim $(2) $(3) $(4))"
 endef
 
-CROSSINGS := ss_cold_lo,ff_hot_hi,sf_hot,fs_cold
-CROSSING_BENCHES := driver trimdac pm function settle thd
+CROSSINGS := ss_cold_lo,ff_hot_hi,sf_hot,fs_cold,fs_hot_hi
+CROSSING_BENCHES := driver trimdac pm function settle thd powerdown
 
 # 30 samples at tt and at the two hot corners, one record each
 thd-mismatch: netlist layout
