@@ -19,7 +19,8 @@ differential-difference amplifier forms VOUT = VTRIM + V(H1) - V(H2), so
 feedthrough, droop and the mid-scale pedestal are common to both hold
 nodes and cancel. The output offset is trimmed by a 6-bit resistor-string
 DAC that sets VTRIM from pins, in the voltage domain, so the correction does
-not depend on the amplifier's transconductance.
+not depend on the amplifier's transconductance. The pin PD powers the macro
+down to its leakage, with VOUT at VSS, and the macro wakes within 1 us.
 
 .. code-block:: text
 
@@ -32,6 +33,7 @@ not depend on the amplifier's transconductance.
     TRIM_LO, TRIM_HI                           │ - pair 2 ◄─────────────────────────┘
     CLK ──[non-overlap driver]── TRK, TRK_B, HOLD
     IBIAS, VREF ──[bias]── PB, PL, NB
+    PD ──► bias, amplifier and driver
 
 The two input pairs (pfet_01v8_lvt, 160/1 um) have split tails with a
 res_high_po resistor of about 1 kohm between their sources, which keeps
@@ -105,6 +107,10 @@ them.
      - digital out
      - 0 / VDD
      - high while the sample is held
+   * - PD
+     - digital in
+     - 0 / VDD
+     - high powers the macro down (section 5.2), 1 kohm source
 
 3. Operating conditions
 =======================
@@ -137,6 +143,12 @@ sign-off combine them as listed in section 4.1.
    * - Clock edges
      - 200 ps
      - through 100 ohm
+   * - PD
+     - low
+     - high only in power-down (section 5.2)
+   * - IBIAS
+     - 10 uA
+     - on in both modes
 
 4. Electrical characteristics
 =============================
@@ -459,8 +471,11 @@ mismatch sample above, the offset samples of section 6 included, already
 holds it, and run P gives its share. At the crossings of run X, DB - DA is
 -3.9 mV at sf_hot, -3.7 mV at ff_hot_hi, -1.6 mV at fs_cold and +0.1 mV at ss_cold_lo; the 3 mV aim is missed by up to 1.6 mV at ff_hot, sf_hot and ff_hot_hi, where it was traded against the second harmonic at fs_hot (``doc/failures.rst`` 6.5).
 
-5. Timing
-=========
+5. Timing and modes
+===================
+
+5.1 Sampling
+------------
 
 CLK runs at 10 MHz with a 50 % duty cycle, so track and hold last 50 ns
 each. The driver turns CLK into non-overlapping phases. TRK and TRK_B close
@@ -488,6 +503,57 @@ S1 and S2, and HOLD tells the converter that the sample is held.
    * - TRK rises, track starts
      - 0.5 ns min after HOLD falls
      - section 4.3
+
+5.2 Power-down
+--------------
+
+PD high powers the macro down for the processor's sleep states and for
+supply-current tests. The table gives the state of each block in the two
+modes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Block
+     - Normal (PD low)
+     - Power-down (PD high)
+   * - Switch driver
+     - runs from CLK
+     - held static in its hold state whatever CLK does; TRK low, TRK_B
+       high, HOLD low
+   * - S1, S2
+     - closed while TRK is high
+     - open
+   * - Bias
+     - PB, PL and NB at their operating points
+     - the copies of the IBIAS current are opened, PB and PL at VDD, NB at
+       VSS, so the tails, the bleeders and the output source are off
+   * - Amplifier
+     - VOUT holds the sample
+     - VOUT pulled to VSS
+   * - Trim DAC
+     - VTRIM set by TRIM5 to TRIM0
+     - unchanged; the string runs from TRIM_LO and TRIM_HI, not from VDD
+   * - Supply current
+     - about 1.8 mA at tt
+     - leakage (section 4.5)
+
+IBIAS must stay on in power-down. Its 10 uA then flows from VDD through the
+bias reference diode, so the mirrors wake at once, and it is not part of the
+power-down current. The bias filter capacitors discharge with their lines,
+so every wake starts from the same state whatever the length of sleep. On
+their 100 uA branches the lines recover in C times their swing over the
+current, at worst (ss_cold) 0.17 us for PB, 68 ns for NB and 48 ns for PL.
+The hold capacitors keep the sample taken when PD rose, and the first track
+phase after PD falls overwrites it. PD adds no device between VIN and the
+hold nodes.
+
+The wake time is measured from the PD fall to the read, 40 ns into hold, of
+the first sample from which every later sample is within 0.25 mV of the
+sample of the same input before power-down. In ``benches/powerdown.sp`` PD
+falls 20 ns into a hold phase, so the first sample after it is read 120 ns
+later.
 
 6. Offset trim
 ==============

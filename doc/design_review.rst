@@ -363,10 +363,13 @@ stands in ``signoff/pending``.
      - Wake-up after power-down at ss_cold, with filtered bias lines that
        recover only on their branch current.
      - medium
-     - The filter capacitors keep their charge in power-down. NB (2 pF)
-       and PL (3 pF) now carry filters.
-     - Not built yet: the power-down mode and its row ``wake_time``
-       (``powerdown`` in ``signoff/pending``).
+     - The plan's first fix, filter capacitors that keep their charge, was
+       built and dropped (``doc/failures.rst`` 7.1 and 7.2). The branch
+       currents are 98 to 102 uA rather than 20 uA, so the lines recover in
+       C times the swing over the current: at ss_cold PB in 0.17 us, NB in
+       68 ns and PL in 48 ns.
+     - Own row ``wake_time`` at every corner (``benches/powerdown.sp``);
+       ``make crossings`` runs the same bench at the crossings.
    * - R25
      - The first noise table's groups did not add up, used -66 dBc of
        distortion where ss_hot measures -61.8 dBc, and gave the DAC 20 uV
@@ -380,10 +383,14 @@ stands in ``signoff/pending``.
        across it leaks about 0.9 uA per 10 um, which a row at tt alone
        cannot see.
      - medium
-     - Devices that see the full supply in power-down are long or behind a
-       PD-gated header.
-     - Not built yet: rows ``pd_current`` and ``pd_current_corners``
-       (``powerdown`` in ``signoff/pending``).
+     - Devices that see the full supply in power-down are long: the PMOS
+       that the driver's power-down state leaves off with VDD across them
+       (MP2, MPTRK1, MPDH4 and the PD gates at L 0.35), the bias switches at
+       L 0.5 and the trim DAC's bit inverters at L 0.35. No header is
+       needed, because the driver is held static in its hold state.
+     - Own rows ``pd_current`` at tt and ``pd_current_corners`` at every
+       corner; ``make crossings`` adds fs at 1.98 V and 105 C, where ML
+       leaks most.
    * - R27
      - ss_hot, 4.69 MHz full scale: the held difference H1 - H2 already has
        -62.5 dBc, so the sampling front end, not the amplifier, sets the
@@ -533,3 +540,98 @@ start-up from the supply ramp, the MD and MIR loop (poles near 13 and
        hold from ``.noise`` (``nyash/model.py``), and the stretch row
        prints it as unmet.
      - Stretch row ``model_sndr``.
+
+8. Review of the power-down mode
+================================
+
+The power-down mode was given with the specification alone, as a written
+plan of the circuit, the bench and its first results, to a reviewer who had
+no part in it. The reviewer read the plan, ran single devices, the bias
+switches and a simplified input stage in short ngspice decks of its own on
+the kit (about 2 minutes of CPU, none of the Nyash netlists), and estimated
+the rest. It checked the leakage table (reproduced), the headroom of the
+mirror copies behind their switches at ss, 1.62 V and 0 C (MC2 gives
+96.8 uA against 97.8 uA without its switch), the length of power-down, the
+planted fault, VOUT in power-down, the minimum-length NMOS left on the
+supply, the hold nodes, the sampling edge and a supply ramp with PD high (by
+inspection), and found them sound. Its findings are below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - P1
+     - ss, 1.62 V, 0 C: the switch in front of CPL (PMOS 20/0.5, gate at
+       VSS) has 0.24 to 116 Mohm for PL between 1.0 and 0.8 V, and the one
+       in front of CNB up to 67 kohm, so in normal mode the filters were in
+       effect off (single-device runs).
+     - high
+     - Both capacitors are back on their lines and discharge in power-down
+       (``doc/failures.rst`` 7.1 and 7.2).
+     - Own rows ``output_noise`` and ``wake_time``, rows
+       ``phase_margin_track`` and ``phase_margin_hold`` at every corner.
+   * - P2
+     - The wake measurement compared each sample with the same-phase
+       sample among the last eight of the run, so a macro that never woke
+       passed (by reading the method).
+     - high
+     - The reference is the eight settled samples before PD rises
+       (``doc/failures.rst`` 7.3).
+     - ``tests/test_measure.py`` (a lasting shift and a dead output both
+       fail); own row ``wake_time``.
+   * - P3
+     - The kept charge leaks away in 10 to 70 ms at 105 C, and the first
+       bench put PD up 0.1 us after the supply ramp, before the macro had
+       settled.
+     - medium
+     - No charge is kept, so the wake after any length of sleep is the one
+       measured. The bench now reads eight settled samples from 0.7 to
+       1.4 us before PD rises at 1.45 us. A supply ramp with PD high was
+       not simulated.
+     - Own row ``wake_time``.
+   * - P4
+     - The channel charge of the trim-side input device kicks VTRIM when
+       the tails turn on; with a 50 kohm DAC source the kick takes 0.48 us
+       to come back within 0.25 mV (simplified stage).
+     - medium
+     - No change: the DAC's source resistance is held under about 6 kohm
+       by the own row ``dac_time_constant`` (at most 6 ns into about 1 pF),
+       where the review's table gives under 0.17 us. The bench wakes at
+       code 32, the middle of the string.
+     - Own rows ``wake_time`` and ``dac_time_constant``; the powerdown
+       bench at ff_hot_hi (resistors high) in ``make crossings``.
+   * - P5
+     - If the system withdraws IBIAS in power-down, the IBIAS line (about
+       10 pF) recharges at 10 uA for about 0.75 us before the mirrors work,
+       and the wake misses 1 us (estimate).
+     - medium
+     - The datasheet states that IBIAS must stay on in power-down, and that
+       its 10 uA then flows from VDD through the reference diode. A wake
+       with IBIAS withdrawn is not covered.
+     - Datasheet section 5.2.
+   * - P6
+     - fs at 1.98 V and 105 C is not a locked corner, and ML leaks most
+       there: about 2.3 uA against 2.1 uA at fs_hot (single device).
+     - low
+     - The corner fs_hot_hi joins ``make crossings``, which runs the
+       powerdown bench there.
+     - ``doc/records/crossings.txt``.
+   * - P7
+     - One alignment of PD against CLK, with PD falling on a CLK edge, and
+       a current window of 1.45 clock periods.
+     - low
+     - PD now falls 20 ns into hold, and the current is averaged over
+       whole clock periods between CLK falls. Other alignments were not
+       run.
+     - Own rows ``pd_current``, ``pd_current_corners`` and ``wake_time``.
+   * - P8
+     - The capacitor switches opened after the lines had started to move,
+       which loses part of the kept charge.
+     - low
+     - No switches now (P1).
+     - None needed.

@@ -644,3 +644,53 @@ tails 7.4, the degeneration resistors 5.3 and the output stage 2.2 uV, and
 DB - DA from -6.7 to +2.3 mV (sigma 2.6 mV). The output noise in hold rose
 from 191 to 229 uV to 203 to 239 uV (``make noise-split``), mostly in the
 bias lines (60 to 75 uV), which now carry twice the current.
+
+7. Power-down
+=============
+
+Figures in this section come from ``benches/powerdown.sp`` and
+``benches/hold_noise.sp`` on the macro with the extracted core and the other
+blocks as schematics, run by ``signoff sim`` with one block swapped for a
+variant where named. The noise figures are estimates from ``.noise``.
+
+7.1 Filter capacitors behind narrow switches (attempt 1)
+--------------------------------------------------------
+The first build kept the charge of both bias filters in power-down: CNB sat
+behind an NMOS switch (10/0.5) and CPL behind a PMOS switch (20/0.5), each
+opened by PD while NB and PL went to their rails. The output noise in hold
+rose to 246.2 uV at fs_hot and 244.0 uV at ff_hot, against 238.5 and
+239.3 uV before and a 250 uV limit. With only CNB behind its switch the
+noise was 240.0 uV, with only CPL 244.5 uV, so PL's filter had lost most of
+its effect. The review's short run of one switch alone showed why: at ss,
+1.62 V and 0 C, PL sits near 0.8 V and the PMOS switch with its gate at VSS has
+0.24 to 116 Mohm for PL between 1.0 and 0.8 V, so CPL is in effect not on
+PL at all (section 8 of ``doc/design_review.rst``).
+
+7.2 Filter capacitors behind wide switches (attempt 2)
+------------------------------------------------------
+Switches ten times wider (100/0.5 and 200/0.5) brought the noise back to
+239.6 uV at fs_hot and 239.2 uV at ff_hot, but the wake at ss_cold became
+worse than with no switch. With the first bench, which woke the macro 50 ns
+before a sampling edge, the first sample after PD fell was 156 mV off and
+the first settled one came at 0.29 us, against 2.9 mV and 0.19 us with both
+capacitors left on their lines; with CNB alone behind its switch it was
+107 mV and 0.29 us. The charge kept on CPL is shared onto PL at wake and
+turns ML on before the tails carry current, so VOUT is driven away and must
+come back. The kept charge would not last either: in the review's
+single-device runs the plates leak 32 to 137 pA at 105 C and 1.98 V, so
+they are empty after 10 to 70 ms of sleep.
+
+The capacitors now stay on their lines and discharge with them. The lines
+recover on their own branch currents. At ss_cold, the worst case, PB swings
+1.17 V with about 15 pF of tail gates at 102 uA (0.17 us), NB 1.00 V with
+6.7 pF at 99 uA (68 ns) and PL 0.84 V with 5.6 pF at 98 uA (48 ns), well
+inside the 1 us of the wake row.
+
+7.3 Wake measured against its own late samples
+----------------------------------------------
+The first wake measurement compared each sample after PD fell with the
+sample of the same phase among the last eight of the run. A macro that never
+woke, with VOUT at VSS or the driver stuck in hold, repeats itself as well
+and would have passed with 0.09 us. The reference is now the eight settled
+samples before PD rises, so a lasting shift or a dead output never settles
+and the bench fails; ``tests/test_measure.py`` holds both cases.
