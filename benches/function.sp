@@ -24,7 +24,7 @@ vin_s    vin_s    0        pwl(0 0.25
 rin      vin_s    vin      100
 
 .tran 0.5n 1.45u
-.options method=gear reltol=1e-4 num_threads=1
+.options method=gear reltol=1e-4 num_threads=1 klu
 
 .control
 save v(clk) v(vin) v(vout) v(hold) v(vdd) v(xdut.trk) v(xdut.trk_b) v(xdut.da) v(xdut.db)

@@ -18,7 +18,7 @@ vin_s    vin_s    0        0.45
 rin      vin_s    vin      100
 
 .tran 0.5n 0.55u
-.options method=gear reltol=1e-4 num_threads=1
+.options method=gear reltol=1e-4 num_threads=1 klu
 
 .control
 save v(clk) v(vin) v(vout) v(vdd) v(xdut.xcore.h1) v(xdut.xcore.h2)

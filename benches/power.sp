@@ -16,7 +16,7 @@ vin_s    vin_s    0        sin(0.45 0.2 1.03meg {t_clk} 0 0)
 rin      vin_s    vin      100
 
 .tran 0.5n 1.8u
-.options method=gear reltol=1e-4 num_threads=1
+.options method=gear reltol=1e-4 num_threads=1 klu
 
 .control
 save vsupply#branch vref_s#branch vtlo_s#branch vthi_s#branch vin_s#branch v(vdd_s) v(clk) vclk_s#branch

@@ -24,7 +24,7 @@ vin_s    vin_s    0        sin(0.45 0.2 3.75meg {t_clk} 0 0)
 rin      vin_s    vin      100
 
 .tran 0.5n 3.75u
-.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 num_threads=1
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 num_threads=1 klu
 
 .control
 set numdgt=12

@@ -27,7 +27,7 @@ vin_s    vin_s    0        pwl(0 0.25
 rin      vin_s    vin      100
 
 .tran 0.5n 2.6u
-.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 num_threads=1
+.options method=gear reltol=1e-5 abstol=1e-14 vntol=1e-8 num_threads=1 klu
 
 .control
 set numdgt=12

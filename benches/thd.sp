@@ -17,7 +17,7 @@ vin_s    vin_s    0        sin(0.45 0.2 4.84375meg {t_clk} 0 0)
 rin      vin_s    vin      100
 
 .tran 0.5n 7.35u
-.options method=gear reltol=1e-4 num_threads=1
+.options method=gear reltol=1e-4 num_threads=1 klu
 
 .control
 set numdgt=12
