@@ -160,7 +160,9 @@ Each figure below names the run that made it and its view. "Extracted"
 is the macro with the drawn core extracted by Magic (capacitance only,
 parallel fingers merged) and the other blocks as schematics. "Model" is
 the Python model of section 7, whose parameters come from block runs on the
-same extracted macro at the same corner. The runs are these.
+same extracted macro at the same corner. Runs M, P and R were made on the
+design before the power-down devices were added (commit 99a2145), and S, K
+and X on the design as built. The runs are these.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +173,7 @@ same extracted macro at the same corner. The runs are these.
      - Conditions
    * - S
      - ``make signoff`` (``signoff run signoff/nyash.toml``) in CI's
-       ``.ci/run``, fresh clone of commit a646bc0
+       ``.ci/run``, fresh clone of commit 3315cd2
      - tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C); ss_hot (1.62 V, 105 C);
        ff_hot (1.98 V, 105 C); fs_hot (1.62 V, 105 C); res and cap high
        at ss, low at ff and fs
@@ -188,7 +190,7 @@ same extracted macro at the same corner. The runs are these.
    * - X
      - ``make crossings``
      - ss 1.62 V 0 C res and cap low; ff 1.62 V 105 C res and cap high;
-       sf 1.62 V 105 C; fs 1.98 V 0 C
+       sf 1.62 V 105 C; fs 1.98 V 0 C; fs 1.98 V 105 C
    * - R
      - ``make model-records``
      - the model bench at the five corners of S, with transistor
@@ -215,43 +217,43 @@ periodic noise analysis.
      - Status
    * - Held error over the input range, 40 ns into hold
      - 15 mV
-     - 2.55 mV
-     - 3.88 mV (ff_hot)
+     - 2.67 mV
+     - 4.19 mV (ff_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, 5 MHz full scale
      - -60 dB
      - -90.5 dB
-     - -87.7 dB (fs_hot)
+     - -87.8 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, stretch goal
      - -70 dB
      - -90.5 dB
-     - -87.7 dB (fs_hot)
+     - -87.8 dB (fs_hot)
      - extracted
      - S
      - met
    * - Hold feedthrough, cancellation target (own)
      - -80 dB
      - -90.5 dB
-     - -87.7 dB (fs_hot)
+     - -87.8 dB (fs_hot)
      - extracted
      - S
      - met
    * - Held-sample THD, 4.84 MHz full scale
      - -60 dBc
-     - -69.4 dBc
-     - -62.0 dBc (ss_hot)
+     - -69.9 dBc
+     - -62.6 dBc (ss_hot)
      - extracted
      - S
      - met
    * - Held-sample THD, 8 mismatch samples at tt and fs_hot (own)
      - -60 dBc
-     - -69.7 to -67.4 dBc
-     - -62.1 dBc (fs_hot)
+     - -70.1 to -66.9 dBc
+     - -61.5 dBc (fs_hot)
      - extracted
      - S
      - met
@@ -272,41 +274,41 @@ periodic noise analysis.
    * - VTRIM deviation at the read (own)
      - 0.05 mV
      - 0.003 mV
-     - 0.018 mV (ss_hot)
+     - 0.019 mV (ss_hot)
      - extracted
      - S
      - met
    * - Offset before trim, mean +/- 3 sigma, 30 samples
      - +/-15 mV
-     - -7.54 to 4.13 mV
+     - -7.61 to 4.03 mV
      -
      - extracted
      - S
      - met
    * - Offset after trim, 1.62 to 1.98 V and 0 to 105 C, 20 samples
      - 1.5 mV
-     - 0.805 mV worst
+     - 0.886 mV worst
      -
      - extracted
      - S
      - met
    * - Phase margin in track, 2 pF
      - 60 deg
-     - 74.4 deg
-     - 64.2 deg (fs_hot)
+     - 74.2 deg
+     - 64.1 deg (fs_hot)
      - extracted
      - S
      - met
    * - Phase margin in hold, 2 pF
      - 60 deg
-     - 75.3 deg
-     - 66.2 deg (ff_hot)
+     - 75.2 deg
+     - 66.1 deg (ff_hot)
      - extracted
      - S
      - met
    * - Power at 10 MS/s
      - 3.6 mW
-     - 3.23 mW
+     - 3.21 mW
      -
      - extracted
      - S
@@ -334,8 +336,8 @@ periodic noise analysis.
      - met
    * - Model against transistor feedthrough
      - 2 dB
-     - 0.274 dB
-     - 0.808 dB (ss_hot)
+     - 0.283 dB
+     - 0.796 dB (ss_cold)
      - model
      - S
      - met
@@ -344,6 +346,20 @@ periodic noise analysis.
      - -90.8 dB
      - -88.1 dB (fs_hot)
      - model
+     - S
+     - met
+   * - Power-down supply current, IBIAS not counted (own)
+     - 1 uA at tt, 5 uA
+     - 0.019 uA
+     - 2.05 uA (fs_hot)
+     - extracted
+     - S
+     - met
+   * - Wake time, PD fall to a settled sample (own)
+     - 1 us
+     - 0.12 us
+     - 0.22 us (fs_hot)
+     - extracted
      - S
      - met
    * - Model SNDR, 4.84 MHz full scale, stretch goal
@@ -355,15 +371,16 @@ periodic noise analysis.
      - missed
 
 The output noise is split by ``benches/hold_noise.sp`` into the groups of
-the budget. At tt the input devices, tails and degeneration give
+the budget. At tt in run S the input devices, tails and degeneration give
 111 uV, the loads at DA and DB 117 uV, the second stage with its
-compensation 117 uV, the bias lines 63 uV and the trim DAC 33 uV
+compensation 117 uV, the bias lines 64 uV and the trim DAC 33 uV
 (``make noise-split`` records every corner). The model's SNDR is set by
 that noise, the kT/C noise and the distortion, and stays about 2 dB short
 of the 58 dB stretch goal (section 7.2). At the crossings of run X every row
-above is met, with the worst THD -62.9 dBc at ss with res and cap low,
-settling 0.028 mV at sf, phase margin 66.2 deg at ss with res and cap low,
-a VTRIM deviation of 0.016 mV and a core coupling of -88.2 dB. The bleeder
+above is met, with the worst THD -63.8 dBc at ss with res and cap low,
+settling 0.029 mV at sf, phase margin 66.0 deg at ss with res and cap low,
+a VTRIM deviation of 0.017 mV, a power-down current of 2.24 uA at fs with
+1.98 V and 105 C, a wake time of 0.22 us and a core coupling of -88.2 dB. The bleeder
 units keep at least 224 mV of drain-source voltage at ss_hot, where the
 unit needs about 0.13 V.
 
@@ -383,27 +400,27 @@ other figures at every corner of run S, on the schematic of those blocks.
      - Corner
    * - HOLD rise after the TRK fall
      - 0.5 ns min
-     - 1.64 ns
+     - 1.70 ns
      - ff_hot at 0 C
    * - TRK rise after the HOLD fall
      - 0.5 ns min
-     - 1.81 ns
+     - 1.93 ns
      - ff_hot at 0 C
    * - TRK fall, 10 to 90 %, at S1 and S2
      - 50 ps
-     - 26.6 ps
+     - 26.1 ps
      - ss_hot
    * - TRK to TRK_B crossing
      - 50 ps
-     - 10.1 ps
+     - 9.3 ps
      - ss_cold
    * - DAC time constant
      - 6 ns
-     - 4.76 ns
+     - 4.84 ns
      - ss_hot
    * - Switch-driver supply current
      - 50 uA
-     - 16.2 uA
+     - 17.0 uA
      - ff_hot
 
 4.4 Distortion with mismatch
@@ -414,7 +431,11 @@ amplifier's mismatch current adds to the front end's. The table gives, per
 corner, the THD without mismatch and of the held difference H1 - H2 (run
 S), the 30 mismatch samples of run M and DB - DA at a mid-scale input in
 track (run S, function bench). Every sample meets the limit. The 8-sample
-row ``thd_mismatch`` of run S holds the same seeds 1 to 8 at tt and fs_hot.
+row ``thd_mismatch`` of run S gives -70.1 to -66.9 dBc at tt and -63.6 to
+-61.5 dBc at fs_hot. Its seeds are 1 to 8, as in run M, but they are not the
+same parts: the kit draws each device's mismatch in netlist order, and the
+power-down devices, which run M did not have, shift the draws of every
+device after them.
 
 .. list-table::
    :header-rows: 1
@@ -427,35 +448,35 @@ row ``thd_mismatch`` of run S holds the same seeds 1 to 8 at tt and fs_hot.
      - Over -60 dBc
      - DB - DA (S)
    * - tt
-     - -69.4 dBc
      - -69.9 dBc
+     - -70.6 dBc
      - -69.7 to -64.5 dBc / 1.43 dB
      - 0 of 30
-     - -1.92 mV
+     - -1.44 mV
    * - ss_cold
-     - -62.9 dBc
-     - -62.5 dBc
+     - -63.6 dBc
+     - -63.3 dBc
      - not run
      -
-     - -0.26 mV
+     - +0.51 mV
    * - ss_hot
-     - -62.0 dBc
-     - -62.1 dBc
+     - -62.6 dBc
+     - -62.8 dBc
      - not run
      -
-     - -3.74 mV
+     - -3.00 mV
    * - ff_hot
-     - -66.5 dBc
-     - -66.8 dBc
+     - -65.9 dBc
+     - -66.2 dBc
      - -70.6 to -61.7 dBc / 2.26 dB
      - 0 of 30
-     - -4.58 mV
+     - -4.35 mV
    * - fs_hot
      - -63.2 dBc
-     - -63.4 dBc
+     - -63.6 dBc
      - -63.4 to -61.2 dBc / 0.42 dB
      - 0 of 30
-     - -1.92 mV
+     - -1.61 mV
 
 Before the amplifier and bias were changed for it, 16 samples at fs_hot
 gave -63.0 to -58.4 dBc (sigma 1.43 dB) with 2 over the limit, and DB - DA
@@ -469,7 +490,61 @@ resistors (2.06 % um over the root of the body area, 6.3 % um^0.5 over the
 root of each head's width) and the MIM capacitors (0.47 % um), so every
 mismatch sample above, the offset samples of section 6 included, already
 holds it, and run P gives its share. At the crossings of run X, DB - DA is
--3.9 mV at sf_hot, -3.7 mV at ff_hot_hi, -1.6 mV at fs_cold and +0.1 mV at ss_cold_lo; the 3 mV aim is missed by up to 1.6 mV at ff_hot, sf_hot and ff_hot_hi, where it was traded against the second harmonic at fs_hot (``doc/failures.rst`` 6.5).
+-4.2 mV at fs 1.98 V 105 C, -3.4 mV at sf_hot, -3.0 mV at ff_hot_hi,
+-1.1 mV at fs_cold and +0.5 mV at ss_cold_lo; the 3 mV aim is missed by up
+to 1.3 mV at ff_hot, fs 1.98 V 105 C and sf_hot, where it was traded
+against the second harmonic at fs_hot (``doc/failures.rst`` 6.5).
+
+4.5 Power-down
+--------------
+
+The table gives the power-down figures of run S at every corner, from
+``benches/powerdown.sp`` (section 5.2). The supply current is the current
+from VDD less the IBIAS pin current, averaged over two clock periods from
+1.05 us after PD rises, with CLK still running. VOUT is its mean over the
+same time, and the first error is that of the first sample after PD falls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Corner
+     - Supply current
+     - VOUT
+     - Wake time
+     - First error
+   * - tt
+     - 0.019 uA
+     - 0.003 mV
+     - 0.12 us
+     - 0.16 mV
+   * - ss_cold
+     - 0.019 uA
+     - 0.000 mV
+     - 0.12 us
+     - 0.18 mV
+   * - ss_hot
+     - 0.045 uA
+     - 0.09 mV
+     - 0.12 us
+     - 0.10 mV
+   * - ff_hot
+     - 0.76 uA
+     - 1.9 mV
+     - 0.22 us
+     - 0.42 mV
+   * - fs_hot
+     - 2.05 uA
+     - 7.3 mV
+     - 0.22 us
+     - 0.45 mV
+
+At the hot corners almost all of the current is the leakage of the output
+source ML (pfet_01v8_lvt, 270/1) into the pull-down on VOUT, 2.02 uA at
+fs_hot in an operating point with PD high, which also sets VOUT there. At
+fs with 1.98 V and 105 C (run X) the current is 2.24 uA. The 1 uA limit
+holds at tt and the 5 uA limit at every corner. HOLD stays under 6 uV
+in power-down at every corner.
 
 5. Timing and modes
 ===================
@@ -559,8 +634,8 @@ later.
 ==============
 
 VTRIM = TRIM_LO + code x (TRIM_HI - TRIM_LO) / 64, about 0.6 mV a code.
-Through the 100 ohm reference pins, code 0 gives -19.9 mV and code 63
-gives +17.9 mV at the output of a part without mismatch (run of the offset
+Through the 100 ohm reference pins, code 0 gives -20.0 mV and code 63
+gives +17.8 mV at the output of a part without mismatch (run of the offset
 bench at tt, ``make plots``), which covers the untrimmed offset of section
 4.2. The production trim is a binary search over the six bits at 27 C and
 1.8 V for the largest code whose offset is at or below zero, followed by a

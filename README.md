@@ -7,7 +7,9 @@ capacitor and holds it on a 2 pF load. Hold-mode feedthrough is cancelled by
 a replica path: an equal second capacitor is reset to mid-scale in track and
 receives the same coupling from the input through an always-off replica
 switch, and a differential-difference amplifier subtracts the two. The
-output offset is trimmed by a 6-bit voltage DAC set from pins.
+output offset is trimmed by a 6-bit voltage DAC set from pins. The pin PD
+powers the macro down to its leakage with VOUT at VSS, and the macro wakes
+within 1 us.
 
 ```
  VIN ──┬──[S1]──┬── H1 ───────────┐
@@ -19,6 +21,7 @@ output offset is trimmed by a 6-bit voltage DAC set from pins.
  TRIM_LO, TRIM_HI                            │ - pair 2 (A) ◄─────────────────────┘
  CLK ──[non-overlap driver]── TRK, TRK_B to S1, S2 and the dummies; HOLD out
  IBIAS, VREF ──[bias]── PB to the split tails, PL to the output source, NB to the bleeders
+ PD ──► bias, amplifier and driver: tails, bleeders and output source off, S1 and S2 open, HOLD low, VOUT to VSS
 ```
 
 Each pair has split tails with a res_high_po resistor of about 1 kohm
@@ -41,7 +44,7 @@ merged by `nyash/merge.py`) and the other blocks as schematics.
 ## 1. Results
 
 The figures below come from one `signoff run signoff/nyash.toml` (through
-`make setup check` in `.ci/run`, fresh clone of commit a646bc0) at the five
+`make setup check` in `.ci/run`, fresh clone of commit 3315cd2) at the five
 locked corners (tt; ss at 1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at
 1.62 V, 105 C), and the core's own row from
 `signoff run signoff/nyash_core.toml` on Magic's extraction. Noise is an
@@ -56,72 +59,127 @@ with its run.
 
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
-| Held error over the input range | 2.55 mV | 3.88 mV (ff_hot) | 15 mV | met | core extracted |
-| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.7 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
-| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.7 dB (fs_hot) | -80 dB | met | core extracted |
-| Held-sample THD, 4.84 MHz | -69.4 dBc | -62.0 dBc (ss_hot) | -60 dBc | met | core extracted |
-| Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -69.7 to -67.4 dBc | -62.1 dBc (fs_hot) | -60 dBc | met | core extracted |
+| Held error over the input range | 2.67 mV | 4.19 mV (ff_hot) | 15 mV | met | core extracted |
+| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.8 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
+| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | core extracted |
+| Held-sample THD, 4.84 MHz | -69.9 dBc | -62.6 dBc (ss_hot) | -60 dBc | met | core extracted |
+| Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -70.1 to -66.9 dBc | -61.5 dBc (fs_hot) | -60 dBc | met | core extracted |
 | Settling 40 ns after hold | 0.006 mV | 0.025 mV (ff_hot) | 0.25 mV | met | core extracted |
-| Offset before trim, mean ± 3 sigma (30 samples) | -7.54 to 4.13 mV |  | ±15 mV | met | core extracted |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.805 mV worst |  | 1.5 mV | met | core extracted |
-| Phase margin, track / hold | 74.4 / 75.3 deg | 64.2 (fs_hot) / 66.2 deg (ff_hot) | 60 deg | met | core extracted |
-| Power | 3.23 mW |  | 3.6 mW | met | core extracted |
+| Offset before trim, mean ± 3 sigma (30 samples) | -7.61 to 4.03 mV |  | ±15 mV | met | core extracted |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.886 mV worst |  | 1.5 mV | met | core extracted |
+| Phase margin, track / hold | 74.2 / 75.2 deg | 64.1 (fs_hot) / 66.1 deg (ff_hot) | 60 deg | met | core extracted |
+| Power | 3.21 mW |  | 3.6 mW | met | core extracted |
 | kT/C noise at 105 C (estimate from .noise) | 78.7 uV | 83.2 uV (fs_hot) | 100 uV | met | core extracted |
 | Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 212 uV | 239 uV (ff_hot) | 250 uV | met | core extracted |
-| VTRIM deviation at the read (own) | 0.003 mV | 0.018 mV (ss_hot) | 0.05 mV | met | core extracted |
+| VTRIM deviation at the read (own) | 0.003 mV | 0.019 mV (ss_hot) | 0.05 mV | met | core extracted |
+| Power-down supply current, IBIAS not counted (own) | 0.019 uA | 2.05 uA (fs_hot) | 1 uA at tt, 5 uA | met | core extracted |
+| Wake time, PD fall to a settled sample (own) | 0.12 us | 0.22 us (ff_hot, fs_hot) | 1 us | met | core extracted |
 | Core hold coupling, H1 - H2 (own, core alone) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
-| Model against transistor feedthrough | 0.274 dB | 0.808 dB (ss_hot) | 2 dB | met | model |
+| Model against transistor feedthrough | 0.283 dB | 0.796 dB (ss_cold) | 2 dB | met | model |
 | Model feedthrough, cancellation target (own) | -90.8 dB | -88.1 dB (fs_hot) | -80 dB | met | model |
 | Model SNDR, 4.84 MHz full scale (stretch) | 56.1 dB | 54.6 dB (fs_hot) | 58 dB | missed | model |
 
 Every row of the specification and every own row is met at the five
 corners. `signoff/pending`, which CI prints, lists the parts of the plan
-that are not built yet (power-down and the drawing of the other blocks and
-of the macro) and the CI time, which is over its aim (section 4).
+that are not built yet: the drawing of the amplifier, bias cell, driver and
+trim DAC, and of the assembled macro.
+
+### 1.1 Modes
+
+The macro has two modes, set by PD. IBIAS must stay on in both; its
+10 uA flows from VDD through the bias reference diode and is not counted in
+the power-down current.
+
+| Block | Normal (PD low) | Power-down (PD high) |
+|---|---|---|
+| Switch driver | runs from CLK | static in its hold state; TRK low, TRK_B high, HOLD low |
+| Bias | PB, PL and NB at their operating points | copies of IBIAS opened; PB and PL at VDD, NB at VSS |
+| Amplifier | VOUT holds the sample | tails, bleeders and output source off; VOUT pulled to VSS |
+| Trim DAC | VTRIM from TRIM5 to TRIM0 | unchanged, drawn from TRIM_LO and TRIM_HI |
+
+Power-down per corner, from `benches/powerdown.sp` in the CI run above:
+the supply current less the IBIAS pin current, averaged over two clock
+periods from 1.05 us after PD rises, VOUT over the same time, and the time
+from the PD fall to the read of the first sample from which every later one
+is within 0.25 mV of the same-phase sample before power-down. PD falls
+20 ns into hold, so the first sample after it is read at 0.12 us.
+
+| Corner | Supply current | VOUT | Wake time | First sample's error |
+|---|---|---|---|---|
+| tt | 0.019 uA | 0.003 mV | 0.12 us | 0.16 mV |
+| ss_cold | 0.019 uA | 0.000 mV | 0.12 us | 0.18 mV |
+| ss_hot | 0.045 uA | 0.09 mV | 0.12 us | 0.10 mV |
+| ff_hot | 0.76 uA | 1.9 mV | 0.22 us | 0.42 mV |
+| fs_hot | 2.05 uA | 7.3 mV | 0.22 us | 0.45 mV |
+
+At the hot corners nearly all of it is the leakage of the output source ML
+(pfet_01v8_lvt 270/1, 2.02 uA at fs_hot in an operating point with PD high)
+into the pull-down on VOUT. At fs with 1.98 V and 105 C, a crossing of
+`make crossings`, it is 2.24 uA, and the wake time is 0.22 us at worst
+over the crossings.
+
+### 1.2 Distortion with mismatch
 
 Held-sample THD with mismatch and DB - DA at a mid-scale input in track,
 per corner. THD and DB - DA come from the CI run above, the 30 samples from
-`make thd-mismatch` (seeds 1 to 30, core extracted). Every sample meets
--60 dBc.
+`make thd-mismatch` (seeds 1 to 30, core extracted), which was run on the
+design before the power-down devices were added (commit 99a2145). Every
+sample meets -60 dBc.
 
 | Corner | THD | 30 mismatch samples (sigma) | DB - DA |
 |---|---|---|---|
-| tt | -69.4 dBc | -69.7 to -64.5 dBc (1.43 dB) | -1.9 mV |
-| ss_cold | -62.9 dBc | not run | -0.3 mV |
-| ss_hot | -62.0 dBc | not run | -3.7 mV |
-| ff_hot | -66.5 dBc | -70.6 to -61.7 dBc (2.26 dB) | -4.6 mV |
-| fs_hot | -63.2 dBc | -63.4 to -61.2 dBc (0.42 dB) | -1.9 mV |
+| tt | -69.9 dBc | -69.7 to -64.5 dBc (1.43 dB) | -1.4 mV |
+| ss_cold | -63.6 dBc | not run | +0.5 mV |
+| ss_hot | -62.6 dBc | not run | -3.0 mV |
+| ff_hot | -65.9 dBc | -70.6 to -61.7 dBc (2.26 dB) | -4.3 mV |
+| fs_hot | -63.2 dBc | -63.4 to -61.2 dBc (0.42 dB) | -1.6 mV |
+
+The eight samples of the thd_mismatch row in the CI run give -70.1 to
+-66.9 dBc at tt and -63.6 to -61.5 dBc at fs_hot. They are other parts than
+the eight of the run before the power-down devices were added (-63.3 to
+-62.1 dBc at fs_hot), because the kit draws the mismatch of each device in
+netlist order and the new devices shift the draws of every device after
+them; both sets lie inside the spread of the 30-sample record.
 
 Before the amplifier and bias were changed for it, 16 samples at fs_hot
 gave -63.0 to -58.4 dBc with 2 over the limit, and DB - DA ran from
 -12.1 mV (ff_hot) to +9.3 mV (ss_cold). `make mismatch-split` gives each
 device group its mismatch alone and shows the mirror's mismatch current as
 the largest share of what is left (`doc/failures.rst` 6). DB - DA meets its
-3 mV aim at tt, ss_cold and fs_hot and misses it by 0.7 and 1.6 mV at
-ss_hot and ff_hot, where the balance was kept for the second harmonic at
+3 mV aim at tt, ss_cold and fs_hot, is at it at ss_hot and misses it by
+1.3 mV at ff_hot, where the balance was kept for the second harmonic at
 fs_hot. The kit library that sign-off loads gives the res_high_po resistors
 and the MIM capacitors their own local mismatch, so every mismatch sample
 holds it.
 
-The output noise in hold is 203 to 239 uV over the corners (estimate from
+The output noise in hold is 202 to 239 uV over the corners (estimate from
 `.noise`). The model's SNDR is 54.6 to 56.1 dB, still short of the 58 dB
 stretch goal. The core passes DRC with zero errors and matches its
 schematic in LVS; VIN couples 4.41 fF onto H1 and 4.42 fF onto H2 in the
-extraction. Three planted faults are caught in CI: `circuit_rz_long`
+extraction. Four planted faults are caught in CI: `circuit_rz_long`
 (settling), `circuit_s3_narrow` (a replica switch of half width, caught on
-the transistors and on the model's own feedthrough estimate) and
-`layout_s1_contacts` (the core's coupling row).
+the transistors and on the model's own feedthrough estimate),
+`fault-powerdown` (the 100 uA copy into the NB diode wired past its
+power-down switch, 101 uA asleep at tt) and `layout_s1_contacts` (the
+core's coupling row).
 
 Runs outside CI are recorded in `doc/records/` with the command that made
 them. `make noise-split` records the output noise and its split at every
 corner. Each block's shortest benches at the crossings of the
 specification's ranges (`make crossings`: ss at 1.62 V and 0 C with res and
 cap low, ff at 1.62 V and 105 C with res and cap high, sf at 1.62 V and
-105 C, fs at 1.98 V and 0 C) meet every row there (worst THD -62.9 dBc,
-settling 0.028 mV, phase margin 66.2 deg, VTRIM deviation 0.016 mV, core
-coupling -88.2 dB), with DB - DA from -3.9 to +0.1 mV. `make model-records`
+105 C, fs at 1.98 V and 0 C, fs at 1.98 V and 105 C) meet every row there
+(worst THD -63.8 dBc, settling 0.029 mV, phase margin 66.0 deg, VTRIM
+deviation 0.017 mV, power-down current 2.24 uA, wake time 0.22 us, core
+coupling -88.2 dB), with DB - DA from -4.2 to +0.5 mV. The record lists the
+row pd_current as missed at fs 1.98 V 105 C, because `signoff sim` applies
+its 1 uA, which the specification sets at tt alone, at every corner that it
+is given; the 5 uA of pd_current_corners is met there. `make model-records`
 sweeps the model's SNDR and THD over frequency and amplitude and puts the
-transistor feedthrough beside the model's from 1 to 20 MHz.
+transistor feedthrough beside the model's from 1 to 20 MHz. The crossings
+were run on the design as built; `make thd-mismatch`, `make mismatch-split`,
+`make noise-split`, `make vtrim-attempts` and `make model-records` on the
+design before the power-down devices were added (commit 99a2145).
 
 ## 2. Getting started
 
@@ -163,17 +221,24 @@ README command that fails on a fresh clone fails CI.
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit a646bc0, with an empty HOME, nothing
-beside the clone and nothing else running on the machine, took 35 min 27 s
-of wall time and 241 CPU minutes on 8 cores. It ran `make setup function`
-and the 228 unit tests, and ended `SIGNOFF PASS` for the macro (25 of 25
-spec items in 27.9 minutes, 3 of 3 faults caught in 5.3 minutes) and for the
-core. That is over the 30 minutes that the specification aims at, and is
-listed in `signoff/pending`. By the run folders, the THD bench takes 104
-CPU minutes (21 runs, 8 of them the new mismatch samples at fs_hot), the
-trim 68 minutes (20 parts of 10 transients each), the model 13, the DAC
-bench 10, the offset 9 and everything else 15 minutes. A THD run at tt
-alone costs 3.5 minutes, against 3.0 minutes before the amplifier and bias
-were enlarged. The whole `make thd-mismatch` (90 THD runs) takes about
-60 minutes and `make model-records` about 10 minutes on 8 cores. Sign-off
-spreads the corners and the samples of the mismatch rows over the cores.
+`.ci/run` in a fresh clone of commit 3315cd2, with an empty HOME, nothing
+beside the clone and nothing else running on the machine, took 17 min 32 s
+of wall time and 116 CPU minutes (114.7 user, 0.9 system) on 8 cores. It
+ran `make setup function` and the 245 unit tests, and ended `SIGNOFF PASS`
+for the macro (28 of 28 spec items in 13.3 minutes, 4 of 4 faults caught in
+3.0 minutes) and for the core. By the run folders, the THD bench takes 49
+CPU minutes (21 runs), the trim 25 (20 parts), the power-down bench 7, the
+model 6, the DAC bench 4, the offset 4 and everything else 8 minutes.
+
+The transient benches run on ngspice's KLU solver. With the sparse solver
+the same design took 35 min 49 s and 250 CPU minutes (commit e175a3e,
+spec items in 29.7 minutes), over the 30 minutes that the specification
+aims at. A THD run at tt alone takes 1.6 minutes on KLU against
+2.1 minutes on the sparse solver, and in the two CI runs, with every core
+busy, a THD run took 2.3 minutes on average against 5.0 minutes. Single runs give the same figures on both solvers
+to four digits or more, except THD, which moves by 0.04 dB at tt. The noise
+benches keep the sparse solver, because KLU breaks `.noise`. The whole
+`make thd-mismatch` (90 THD runs) took about 60 minutes and
+`make model-records` about 10 minutes on 8 cores with the sparse solver.
+Sign-off spreads the corners and the samples of the mismatch rows over the
+cores.
