@@ -91,4 +91,4 @@ C {lab_pin.sym} 620 670 0 0 {name=l42 sig_type=std_logic lab=VOUT}
 C {lab_pin.sym} 620 730 0 0 {name=l43 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 580 700 0 0 {name=l44 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 620 700 0 0 {name=l45 sig_type=std_logic lab=VSS}
-T {VOUT to VSS in power-down; holds 4 mV against ML's 0.8 uA leakage at ff_hot, adds 2 fF to VOUT} 640 735 0 0 0.15 0.15 {}
+T {VOUT to VSS in power-down; holds it under 8 mV against ML's leakage, 2 uA at fs_hot; about 1 fF on VOUT} 640 735 0 0 0.15 0.15 {}

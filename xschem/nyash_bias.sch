@@ -107,7 +107,7 @@ C {lab_pin.sym} 20 920 0 0 {name=l54 sig_type=std_logic lab=N1S}
 C {lab_pin.sym} 20 980 0 0 {name=l55 sig_type=std_logic lab=N1}
 C {lab_pin.sym} -20 950 0 0 {name=l56 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 20 950 0 0 {name=l57 sig_type=std_logic lab=VDD}
-T {opens the 50 uA copy; L 0.5 because it holds off the full supply; 60 mV drop at ss_cold} 40 985 0 0 0.15 0.15 {}
+T {opens the 50 uA copy; L 0.5 because it holds off the full supply; at ss_cold MC1 keeps 0.33 V, still saturated} 40 985 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 950 0 0 {name=MSC2 L=0.5 W=40 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 920 0 0 {name=l58 sig_type=std_logic lab=NBS}
 C {lab_pin.sym} 320 980 0 0 {name=l59 sig_type=std_logic lab=NBD}
