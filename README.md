@@ -226,7 +226,9 @@ beside the clone and nothing else running on the machine, took 17 min 32 s
 of wall time and 116 CPU minutes (114.7 user, 0.9 system) on 8 cores. It
 ran `make setup function` and the 245 unit tests, and ended `SIGNOFF PASS`
 for the macro (28 of 28 spec items in 13.3 minutes, 4 of 4 faults caught in
-3.0 minutes) and for the core. By the run folders, the THD bench takes 49
+3.0 minutes) and for the core. The same run of commit 8cd49f2, which
+changes only schematic comments, gave the same figures in 19 min 47 s and
+130 CPU minutes. By the run folders of the first, the THD bench takes 49
 CPU minutes (21 runs), the trim 25 (20 parts), the power-down bench 7, the
 model 6, the DAC bench 4, the offset 4 and everything else 8 minutes.
 
