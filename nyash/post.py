@@ -116,7 +116,7 @@ def powerdown(args):
     asleep, wake = rises[0], falls[0]
 
     # asleep, over whole clock periods
-    edges = measure.crossings(time, data[args.clock], half, "fall")
+    edges = _hold_edges(args, data)
     inside = edges[(edges >= asleep + args.after) & (edges <= wake - PD_GUARD)]
     if inside.size < 2:
         raise PostError(f"{args.file}: no whole clock period from {1e6 * args.after:.3g} us "
