@@ -160,9 +160,10 @@ Each figure below names the run that made it and its view. "Extracted"
 is the macro with the drawn core extracted by Magic (capacitance only,
 parallel fingers merged) and the other blocks as schematics. "Model" is
 the Python model of section 7, whose parameters come from block runs on the
-same extracted macro at the same corner. Runs M, P and R were made on the
-design before the power-down devices were added (commit 99a2145), and S, K
-and X on the design as built. The runs are these.
+same extracted macro at the same corner. Runs P and R, and run M at tt,
+were made on the design before the power-down devices were added (commit
+99a2145); S, K, X and run M at fs_hot and ff_hot on the design as built.
+The runs are these.
 
 .. list-table::
    :header-rows: 1
@@ -260,10 +261,10 @@ periodic noise analysis.
    * - Held-sample THD, 30 mismatch samples at tt, fs_hot and ff_hot
      - -60 dBc
      - -69.7 to -64.5 dBc
-     - -61.2 dBc (fs_hot)
+     - -59.7 dBc (fs_hot, 1 of 30)
      - extracted
      - M
-     - met
+     - missed
    * - Settling 40 ns after hold, late full-scale step
      - 0.25 mV
      - 0.006 mV
@@ -430,12 +431,9 @@ The held-sample THD with mismatch is set by a second harmonic that the
 amplifier's mismatch current adds to the front end's. The table gives, per
 corner, the THD without mismatch and of the held difference H1 - H2 (run
 S), the 30 mismatch samples of run M and DB - DA at a mid-scale input in
-track (run S, function bench). Every sample meets the limit. The 8-sample
-row ``thd_mismatch`` of run S gives -70.1 to -66.9 dBc at tt and -63.6 to
--61.5 dBc at fs_hot. Its seeds are 1 to 8, as in run M, but they are not the
-same parts: the kit draws each device's mismatch in netlist order, and the
-power-down devices, which run M did not have, shift the draws of every
-device after them.
+track (run S, function bench). One sample of 30 at fs_hot misses the
+limit. The 8-sample row ``thd_mismatch`` of run S gives -70.1 to -66.9 dBc
+at tt and -63.6 to -61.5 dBc at fs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +448,7 @@ device after them.
    * - tt
      - -69.9 dBc
      - -70.6 dBc
-     - -69.7 to -64.5 dBc / 1.43 dB
+     - -69.7 to -64.5 dBc / 1.43 dB (before power-down)
      - 0 of 30
      - -1.44 mV
    * - ss_cold
@@ -468,15 +466,24 @@ device after them.
    * - ff_hot
      - -65.9 dBc
      - -66.2 dBc
-     - -70.6 to -61.7 dBc / 2.26 dB
+     - -70.7 to -61.0 dBc / 2.39 dB
      - 0 of 30
      - -4.35 mV
    * - fs_hot
      - -63.2 dBc
      - -63.6 dBc
-     - -63.4 to -61.2 dBc / 0.42 dB
-     - 0 of 30
+     - -63.8 to -59.7 dBc / 0.88 dB
+     - 1 of 30
      - -1.61 mV
+
+Sample 16 is the worst at fs_hot and ff_hot: -59.75 dBc at fs_hot, against
+-61.19 dBc before the power-down devices were added. Those devices shift
+the kit's mismatch draws of the bias cell and the blocks after it, and
+outside CI, at fs_hot with the same seeds, sample 16 gives -59.91 dBc
+without the bias cell's copy switches and -60.87 dBc without them and
+without the VOUT pull-down, which restores the old draws of the bias cell.
+About 0.9 dB of the change is a new draw of the bias cell and about 0.3 dB
+the rest of the change (``doc/failures.rst`` 7.4).
 
 Before the amplifier and bias were changed for it, 16 samples at fs_hot
 gave -63.0 to -58.4 dBc (sigma 1.43 dB) with 2 over the limit, and DB - DA
@@ -540,8 +547,9 @@ same time, and the first error is that of the first sample after PD falls.
      - 0.45 mV
 
 At the hot corners almost all of the current is the leakage of the output
-source ML (pfet_01v8_lvt, 270/1) into the pull-down on VOUT, 2.02 uA at
-fs_hot in an operating point with PD high, which also sets VOUT there. At
+source ML (pfet_01v8_lvt, 270/1) into the pull-down on VOUT, which also
+sets VOUT there: 2.02 uA at fs_hot in an operating point of the power-down
+deck with PD held high, run once outside CI on the netlists of run S. At
 fs with 1.98 V and 105 C (run X) the current is 2.24 uA. The 1 uA limit
 holds at tt and the 5 uA limit at every corner. HOLD stays under 6 uV
 in power-down at every corner.
@@ -620,6 +628,9 @@ power-down current. The bias filter capacitors discharge with their lines,
 so every wake starts from the same state whatever the length of sleep. On
 their 100 uA branches the lines recover in C times their swing over the
 current, at worst (ss_cold) 0.17 us for PB, 68 ns for NB and 48 ns for PL.
+These are estimates: the swings and currents come from an operating point
+of the power-down deck at ss_cold with PD low (run once outside CI, core
+extracted), the capacitances from the gate areas and the MIM sizes.
 The hold capacitors keep the sample taken when PD rose, and the first track
 phase after PD falls overwrites it. PD adds no device between VIN and the
 hold nodes.

@@ -684,7 +684,10 @@ The capacitors now stay on their lines and discharge with them. The lines
 recover on their own branch currents. At ss_cold, the worst case, PB swings
 1.17 V with about 15 pF of tail gates at 102 uA (0.17 us), NB 1.00 V with
 6.7 pF at 99 uA (68 ns) and PL 0.84 V with 5.6 pF at 98 uA (48 ns), well
-inside the 1 us of the wake row.
+inside the 1 us of the wake row. The swings and currents come from an
+operating point of the power-down deck at ss_cold with PD low, the
+capacitances from the gate areas and MIM sizes, so these times are
+estimates; the wake row measures the whole recovery.
 
 7.3 Wake measured against its own late samples
 ----------------------------------------------
@@ -694,3 +697,27 @@ woke, with VOUT at VSS or the driver stuck in hold, repeats itself as well
 and would have passed with 0.09 us. The reference is now the eight settled
 samples before PD rises, so a lasting shift or a dead output never settles
 and the bench fails; ``tests/test_measure.py`` holds both cases.
+
+7.4 One of thirty mismatch samples over the THD limit at fs_hot
+---------------------------------------------------------------
+``make thd-mismatch`` at fs_hot on the design as built (seeds 1 to 30)
+gives -63.80 to -59.75 dBc, sigma 0.88 dB, with sample 16 over -60 dBc;
+before the power-down devices were added the same seeds gave -63.41 to
+-61.19 dBc, sigma 0.42 dB, with sample 16 the worst as well. At ff_hot the
+record is -70.75 to -60.98 dBc (sigma 2.39 dB), 0 of 30 over, against
+-70.60 to -61.74 dBc before. The held difference H1 - H2 stays at -63.8 to
+-63.5 dBc over the samples, so the amplifier's mismatch current sets the
+miss, as in section 6.
+
+The kit draws each device's mismatch in netlist order. The VOUT pull-down
+at the end of the amplifier and the switches appended to the bias cell
+shift the draws of the bias cell and of every block after it, so sample 16
+carries a different bias-cell draw than before. With the same seeds at
+fs_hot, sample 16 gives -59.91 dBc with the bias cell's two copy switches
+removed (MC1 and MC2 straight into N1 and NBD), and -60.87 dBc with them
+and the VOUT pull-down removed, which gives the bias cell its old draws
+back. About 0.9 dB of the change is the new bias-cell draw and about
+0.3 dB the rest of the change (the driver, the switches, the solver). No
+fix was tried yet; the miss stands in ``signoff/pending``. The levers of
+section 6 remain: the mirror's mismatch current (45 uV of the 46 uV sigma of
+the static second harmonic) and the bias cell (21 uV).

@@ -64,6 +64,7 @@ with its run.
 | Hold feedthrough, cancellation target (own) | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | core extracted |
 | Held-sample THD, 4.84 MHz | -69.9 dBc | -62.6 dBc (ss_hot) | -60 dBc | met | core extracted |
 | Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -70.1 to -66.9 dBc | -61.5 dBc (fs_hot) | -60 dBc | met | core extracted |
+| Held-sample THD, 30 mismatch samples at fs_hot (`make thd-mismatch`) | | -59.7 dBc (1 of 30) | -60 dBc | missed | core extracted |
 | Settling 40 ns after hold | 0.006 mV | 0.025 mV (ff_hot) | 0.25 mV | met | core extracted |
 | Offset before trim, mean ± 3 sigma (30 samples) | -7.61 to 4.03 mV |  | ±15 mV | met | core extracted |
 | Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.886 mV worst |  | 1.5 mV | met | core extracted |
@@ -81,8 +82,9 @@ with its run.
 
 Every row of the specification and every own row is met at the five
 corners. `signoff/pending`, which CI prints, lists the parts of the plan
-that are not built yet: the drawing of the amplifier, bias cell, driver and
-trim DAC, and of the assembled macro.
+that are not built yet (the drawing of the amplifier, bias cell, driver and
+trim DAC, and of the assembled macro) and the one mismatch sample of the
+30-sample record at fs_hot that misses the THD limit (section 1.2).
 
 ### 1.1 Modes
 
@@ -113,8 +115,9 @@ is within 0.25 mV of the same-phase sample before power-down. PD falls
 | fs_hot | 2.05 uA | 7.3 mV | 0.22 us | 0.45 mV |
 
 At the hot corners nearly all of it is the leakage of the output source ML
-(pfet_01v8_lvt 270/1, 2.02 uA at fs_hot in an operating point with PD high)
-into the pull-down on VOUT. At fs with 1.98 V and 105 C, a crossing of
+(pfet_01v8_lvt 270/1) into the pull-down on VOUT: 2.02 uA at fs_hot in an
+operating point of the power-down deck with PD held high, run once outside
+CI on the same netlists (schematic blocks, core extracted). At fs with 1.98 V and 105 C, a crossing of
 `make crossings`, it is 2.24 uA, and the wake time is 0.22 us at worst
 over the crossings.
 
@@ -122,24 +125,31 @@ over the crossings.
 
 Held-sample THD with mismatch and DB - DA at a mid-scale input in track,
 per corner. THD and DB - DA come from the CI run above, the 30 samples from
-`make thd-mismatch` (seeds 1 to 30, core extracted), which was run on the
-design before the power-down devices were added (commit 99a2145). Every
-sample meets -60 dBc.
+`make thd-mismatch` (seeds 1 to 30, core extracted): fs_hot and ff_hot on
+the design as built, tt on the design before the power-down devices were
+added (commit 99a2145). At fs_hot one sample of 30 misses -60 dBc.
 
-| Corner | THD | 30 mismatch samples (sigma) | DB - DA |
-|---|---|---|---|
-| tt | -69.9 dBc | -69.7 to -64.5 dBc (1.43 dB) | -1.4 mV |
-| ss_cold | -63.6 dBc | not run | +0.5 mV |
-| ss_hot | -62.6 dBc | not run | -3.0 mV |
-| ff_hot | -65.9 dBc | -70.6 to -61.7 dBc (2.26 dB) | -4.3 mV |
-| fs_hot | -63.2 dBc | -63.4 to -61.2 dBc (0.42 dB) | -1.6 mV |
+| Corner | THD | 30 mismatch samples (sigma) | Over -60 dBc | DB - DA |
+|---|---|---|---|---|
+| tt | -69.9 dBc | -69.7 to -64.5 dBc (1.43 dB), before power-down | 0 of 30 | -1.4 mV |
+| ss_cold | -63.6 dBc | not run | | +0.5 mV |
+| ss_hot | -62.6 dBc | not run | | -3.0 mV |
+| ff_hot | -65.9 dBc | -70.7 to -61.0 dBc (2.39 dB) | 0 of 30 | -4.3 mV |
+| fs_hot | -63.2 dBc | -63.8 to -59.7 dBc (0.88 dB) | 1 of 30 | -1.6 mV |
 
-The eight samples of the thd_mismatch row in the CI run give -70.1 to
--66.9 dBc at tt and -63.6 to -61.5 dBc at fs_hot. They are other parts than
-the eight of the run before the power-down devices were added (-63.3 to
--62.1 dBc at fs_hot), because the kit draws the mismatch of each device in
-netlist order and the new devices shift the draws of every device after
-them; both sets lie inside the spread of the 30-sample record.
+Sample 16 gives -59.75 dBc at fs_hot, the worst sample at fs_hot and at
+ff_hot in both records, where it gave -61.19 dBc before the power-down
+devices were added. The kit draws the mismatch of each device in netlist
+order, so the new devices of the amplifier and bias cell shift the draws of
+the bias cell and every block after it. Run outside CI at fs_hot with the
+same seeds, the bias cell without its two copy switches gives -59.91 dBc,
+and without the switches and without the VOUT pull-down, which restores
+the old draws of the bias cell, -60.87 dBc. So about 0.9 dB of the change
+comes from a new draw of the bias cell and about 0.3 dB from the rest of
+the change. The limit is missed at this sample, and the miss is listed in
+`signoff/pending` (`doc/failures.rst` 7.4). The eight samples of the
+thd_mismatch row in the CI run give -70.1 to -66.9 dBc at tt and -63.6 to
+-61.5 dBc at fs_hot.
 
 Before the amplifier and bias were changed for it, 16 samples at fs_hot
 gave -63.0 to -58.4 dBc with 2 over the limit, and DB - DA ran from
@@ -177,9 +187,10 @@ its 1 uA, which the specification sets at tt alone, at every corner that it
 is given; the 5 uA of pd_current_corners is met there. `make model-records`
 sweeps the model's SNDR and THD over frequency and amplitude and puts the
 transistor feedthrough beside the model's from 1 to 20 MHz. The crossings
-were run on the design as built; `make thd-mismatch`, `make mismatch-split`,
-`make noise-split`, `make vtrim-attempts` and `make model-records` on the
-design before the power-down devices were added (commit 99a2145).
+and `make thd-mismatch` at fs_hot and ff_hot were run on the design as
+built; `make thd-mismatch` at tt, `make mismatch-split`, `make noise-split`,
+`make vtrim-attempts` and `make model-records` on the design before the
+power-down devices were added (commit 99a2145).
 
 ## 2. Getting started
 
