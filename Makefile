@@ -38,22 +38,26 @@ build/%.spice: xschem/%.sch xschem/%.sym
 # removed first and the new one must exist.
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: layout
-layout: build/nyash_core.gds build/nyash_core_merged.spice
+# Every block with a script in layout/ is drawn; each has its configuration
+# in signoff/ under the same name.
+DRAWN := $(sort $(basename $(notdir $(filter-out layout/common.tcl,$(wildcard layout/*.tcl)))))
 
-build/nyash_core.gds: layout/nyash_core.tcl
+.PHONY: layout
+layout: $(DRAWN:%=build/%.gds) $(DRAWN:%=build/%_merged.spice)
+
+build/%.gds: layout/%.tcl layout/common.tcl
 	@mkdir -p build
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/nyash_core.magic.log 2>&1
-	@test -s $@ || { echo "error: $@ was not written, see build/nyash_core.magic.log"; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/$*.magic.log 2>&1
+	@test -s $@ || { echo "error: $@ was not written, see build/$*.magic.log"; exit 1; }
 
 # Magic extracts every finger as its own transistor, which makes the macro's
 # transients about four times slower. The macro is simulated from the same
-# extraction with parallel fingers merged; the core's own sign-off keeps
+# extraction with parallel fingers merged; each block's own sign-off keeps
 # Magic's netlist as it is.
-build/nyash_core_merged.spice: build/nyash_core.gds build/nyash_core.spice
-	signoff extract signoff/nyash_core.toml
-	$(PYTHON) -m nyash.merge build/extracted/nyash_core.spice --out $@
+build/%_merged.spice: build/%.gds build/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml
+	$(PYTHON) -m nyash.merge build/extracted/$*.spice --out $@
 
 # ---------------------------------------------------------------- tests
 test:
@@ -161,7 +165,7 @@ plots: netlist layout
 	signoff sim signoff/nyash.toml offset --corner tt --samples 0 --at trim_code=$(TRIM_CODES) \
 	    --out build/signoff/trim_curve
 	$(PYTHON) doc/datasheet_plots.py
-	$(PYTHON) doc/nyash_core_layout.py
+	$(PYTHON) doc/layout_views.py $(DRAWN)
 
 clean:
 	rm -rf build runs

@@ -847,5 +847,5 @@ other blocks are not drawn yet.
 
 .. figure:: nyash_core_layout.png
 
-   The core as drawn. Made by ``doc/nyash_core_layout.py`` from
+   The core as drawn. Made by ``doc/layout_views.py`` from
    ``build/nyash_core.gds``.
