@@ -55,7 +55,7 @@ rsource  ref_source load_source  100
 
 * ---------------------------------------------------------------- analysis
 * Tight tolerances, because 0.1 LSB is 62 uV on a 0.45 V node.
-.options reltol=1e-5 vntol=1e-9 abstol=1e-14 klu
+.options reltol=1e-5 vntol=1e-9 abstol=1e-14 num_threads=1 klu
 
 .control
 * ---------------------------------------------------------------- transfer, every code
