@@ -5,11 +5,11 @@
 # ---------------------------------------------------------------- sizes
 # Segment: two res_high_po bodies in parallel. Tree levels: fingers and
 # finger width in um, all at L 0.15.
-set segment  {w 5.73 l 1.3}
-set levels   {1 {1 8} 2 {2 6} 3 {2 8} 4 {3 8} 5 {4 8} 6 {6 8}}
-set inverter_p {w 2 l 0.35}
-set inverter_n {w 1 l 0.15}
-set filter   {w 22 l 22}
+set segment    {w 5.73 l 1.3}
+set levels     {1 {1 8} 2 {2 6} 3 {2 8} 4 {3 8} 5 {4 8} 6 {6 8}}
+set inverter_p {w 2    l 0.35}
+set inverter_n {w 1    l 0.15}
+set filter     {w 22   l 22}
 
 # ---------------------------------------------------------------- floorplan
 # Each segment is turned so that its current runs along the row. A segment
@@ -93,7 +93,6 @@ label_net TRIM_HI metal2 [expr {($taps + 0.5) * $pitch}] $y_tie
 # higher level sits midway between the pair it selects from, except level 6,
 # whose two devices meet at the middle to keep VTRIM short.
 set x_middle [expr {($taps - 1) * $pitch / 2.0 + 0.44}]
-set x_right  0.0
 
 proc tree_device {level index x_centre riser_side} {
     global nf wf y ring y_bus y_bus_b y_strap down_x right_end
@@ -121,11 +120,7 @@ proc tree_device {level index x_centre riser_side} {
         strap $x_centre 1 $y_up   $fingers 0.15 [strips $fingers 1]
         strap $x_centre 1 $y_down $fingers 0.15 [strips $fingers 0]
     }
-    if {$level == 1} {
-        vwire metal2 $x_up $y_up $y_strap(1) 0.32
-    } else {
-        vwire metal2 $x_up $y_up $y_strap($level) 0.32
-    }
+    vwire metal2 $x_up $y_up $y_strap($level) 0.32
     set down_x($level,$index) $x_down
     set y_next [expr {$level < 6 ? $y_strap([expr {$level + 1}]) : $yc - $ring($level) - 1.2}]
     vwire metal2 $x_down $y_down $y_next 0.32
