@@ -72,19 +72,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 700 0 0 {name=CC model=cap_mim_m3_1 W=38 L
 C {lab_pin.sym} 300 670 0 0 {name=l34 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 300 730 0 0 {name=l35 sig_type=std_logic lab=VOUT}
 T {CC: 2.9 pF, 33 to 47 MHz loop bandwidth over the corners} 340 735 0 0 0.15 0.15 {}
-T {estimated wire loads, removed when drawn} 0 850 0 0 0.3 0.3 {}
-C {capa.sym} 0 950 0 0 {name=CW1 m=1 value=20f}
-C {lab_pin.sym} 0 920 0 0 {name=l36 sig_type=std_logic lab=VOUT}
-C {lab_pin.sym} 0 980 0 0 {name=l37 sig_type=std_logic lab=VSS}
-T {VOUT route to pin} 40 985 0 0 0.15 0.15 {}
-C {capa.sym} 200 950 0 0 {name=CW2 m=1 value=10f}
-C {lab_pin.sym} 200 920 0 0 {name=l38 sig_type=std_logic lab=DA}
-C {lab_pin.sym} 200 980 0 0 {name=l39 sig_type=std_logic lab=VSS}
-T {DA route from the core} 240 985 0 0 0.15 0.15 {}
-C {capa.sym} 400 950 0 0 {name=CW3 m=1 value=10f}
-C {lab_pin.sym} 400 920 0 0 {name=l40 sig_type=std_logic lab=DB}
-C {lab_pin.sym} 400 980 0 0 {name=l41 sig_type=std_logic lab=VSS}
-T {DB route from the core} 440 985 0 0 0.15 0.15 {}
 T {power-down} 600 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 700 0 0 {name=MPDO L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 670 0 0 {name=l42 sig_type=std_logic lab=VOUT}
