@@ -226,14 +226,15 @@ stack $x_drop $o_pad {via1 via2}
 
 lassign [dict values $zero] z_width z_length
 set x_zero [expr {$x_drop + 3.0}]
-set y_zero [expr {$y_second + $o_ring + 0.085 + 0.75 + 3.18}]
+set z_ring [expr {$z_length / 2.0 + 2.645}]
 set z_pad  [expr {$z_length / 2.0 + 1.0}]
+set y_zero [expr {$y_second + $o_ring + 0.085 + 0.75 + $z_ring + 0.085}]
 place RZ res_high_po_1p41 $x_zero $y_zero "" w $z_width l $z_length guard 1
 hwire metal3 [expr {$y_zero - $z_pad}] $x_drop $x_zero 0.4
 stack $x_zero [expr {$y_zero - $z_pad}] {via1 via2}
 stack $x_zero [expr {$y_zero + $z_pad}] {via1 via2 via3}
-ring_tie [expr {$x_zero - 1.27}] [expr {$x_zero + 1.27}] [expr {$y_zero - 3.095}]
-vwire metal1 $x_zero [expr {$y_zero - 3.095}] [expr {$y_second + $o_ring}] 0.23
+ring_tie [expr {$x_zero - 1.27}] [expr {$x_zero + 1.27}] [expr {$y_zero - $z_ring}]
+vwire metal1 $x_zero [expr {$y_zero - $z_ring}] [expr {$y_second + $o_ring}] 0.23
 
 lassign [dict values $miller] c_width c_length
 set x_miller [expr {$x_zero + 1.48 + 1.0 + 19.93}]
