@@ -39,9 +39,9 @@ drc off
 snap internal
 
 # ---------------------------------------------------------------- rows
-# Heights from the generators: with gate pads on one side only, the ring
-# sits w/2 + 0.63 from the centre and the pads w/2 + 0.12 (NMOS) or
-# w/2 + 0.14 (PMOS), both off the diffusion on the pad side.
+# Heights from the generators. With gate pads on one side only, the ring
+# sits w/2 + 0.63 (NMOS) or w/2 + 0.655 (PMOS) from the cell centre, and
+# the pads w/2 + 0.12 or w/2 + 0.14 on the pad side.
 lassign [fingers $mirror] m_fingers m_length m_width
 lassign [fingers $load]   b_fingers b_length b_width
 lassign [fingers $second] o_fingers o_length o_width
@@ -66,8 +66,9 @@ set y_load   [expr {$y_nb + $row_gap + $b_ring}]
 set y_sa     [expr {$y_load + $b_ring + $row_gap}]
 set y_sb     [expr {$y_sa + $track_pitch}]
 
-set bleed_pitch 3.33
-set bleed_ring  21.645
+lassign [dict values $bleeder] r_width r_length r_units
+set bleed_pitch [expr {$r_width + 0.48}]
+set bleed_ring  [expr {$r_length / 2.0 + 2.645}]
 set y_bleed [expr {$y_sb + $row_gap + $bleed_ring}]
 
 # ---------------------------------------------------------------- mirror and loads
@@ -172,9 +173,13 @@ set bleed_order {D A B B A A B B A A B B A A B D}
 set bleed_count [llength $bleed_order]
 set bleed_half  [expr {$bleed_count / 2.0 * $bleed_pitch + 0.325}]
 set x_bleed     [expr {$x_ring + $bleed_half}]
-set bleed_pad   20.0
-place RB res_high_po_2p85 $x_bleed $y_bleed "" w [dict get $bleeder w] l [dict get $bleeder l] \
-    nx $bleed_count guard 1
+set bleed_pad   [expr {$r_length / 2.0 + 1.0}]
+foreach kind {A B} {
+    if {[llength [lsearch -all $bleed_order $kind]] != $r_units} {
+        error "the bleeder order must hold $r_units units of RB$kind"
+    }
+}
+place RB res_high_po_2p85 $x_bleed $y_bleed "" w $r_width l $r_length nx $bleed_count guard 1
 
 foreach kind $bleed_order index [lsearch -all $bleed_order *] {
     set x [expr {$x_bleed + ($index - ($bleed_count - 1) / 2.0) * $bleed_pitch}]
