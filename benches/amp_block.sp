@@ -81,7 +81,7 @@ vinject  inj      0        dc 0 ac 1
 .options num_threads=1
 
 .control
-save v(vout) v(inj) v(da) v(db)
+save v(vout) v(inj)
 op
 ac dec 40 10 2g
 let loop = -v(vout)/v(inj)
