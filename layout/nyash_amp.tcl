@@ -69,7 +69,7 @@ set y_sb     [expr {$y_sa + $track_pitch}]
 lassign [dict values $bleeder] r_width r_length r_units
 set bleed_pitch [expr {$r_width + 0.48}]
 set bleed_ring  [expr {$r_length / 2.0 + 2.645}]
-set y_bleed [expr {$y_sb + $row_gap + $bleed_ring}]
+set y_bleed [expr {$y_second + $o_ring + 0.085 + 1.03 + $bleed_ring + 0.085}]
 
 # ---------------------------------------------------------------- mirror and loads
 # Each device is split into halves, A1 B1 B2 A2, so that both share one
@@ -167,12 +167,15 @@ foreach y [list $y_mirror $y_load] ring [list $m_ring $b_ring] {
 }
 
 # ---------------------------------------------------------------- bleeder resistors
-# One generator array of 16 bodies: a dummy at each end, RBA and RBB
-# between in pairs. The top ends all go to VSS on the ring rail.
+# One generator array of 16 bodies beside the input section: a dummy at
+# each end, RBA and RBB between in pairs. SA and SB are taken from the top
+# ends, and the bottom ends go to VSS on the ring rail, in line with the
+# mirror's.
 set bleed_order {D A B B A A B B A A B B A A B D}
 set bleed_count [llength $bleed_order]
 set bleed_half  [expr {$bleed_count / 2.0 * $bleed_pitch + 0.325}]
-set x_bleed     [expr {$x_ring + $bleed_half}]
+set x_bleed     [expr {$x_input + 1.0 + $bleed_half}]
+set x_bleed_end [expr {$x_bleed + $bleed_half}]
 set bleed_pad   [expr {$r_length / 2.0 + 1.0}]
 foreach kind {A B} {
     if {[llength [lsearch -all $bleed_order $kind]] != $r_units} {
@@ -183,19 +186,19 @@ place RB res_high_po_2p85 $x_bleed $y_bleed "" w $r_width l $r_length nx $bleed_
 
 foreach kind $bleed_order index [lsearch -all $bleed_order *] {
     set x [expr {$x_bleed + ($index - ($bleed_count - 1) / 2.0) * $bleed_pitch}]
-    vwire metal1 $x [expr {$y_bleed + $bleed_pad}] [expr {$y_bleed + $bleed_ring}] 0.5
+    vwire metal1 $x [expr {$y_bleed - $bleed_pad}] [expr {$y_bleed - $bleed_ring}] 0.5
     if {$kind eq "D"} {
-        vwire metal1 $x [expr {$y_bleed - $bleed_pad}] [expr {$y_bleed - $bleed_ring}] 0.5
+        vwire metal1 $x [expr {$y_bleed + $bleed_pad}] [expr {$y_bleed + $bleed_ring}] 0.5
     } else {
-        via via1 $x [expr {$y_bleed - $bleed_pad}]
-        drop S$kind $x [expr {$y_bleed - $bleed_pad}]
+        via via1 $x [expr {$y_bleed + $bleed_pad}]
+        drop S$kind $x [expr {$y_bleed + $bleed_pad}]
     }
 }
 foreach sign {1 -1} {
-    set y [expr {$y_bleed + $sign * $bleed_ring}]
-    ring_tie $x_ring [expr {$x_ring + 2 * $bleed_half}] $y
-    hwire metal1 $y $x_spine [expr {$x_ring + 0.2}] 0.23
+    ring_tie [expr {$x_bleed - $bleed_half}] $x_bleed_end [expr {$y_bleed + $sign * $bleed_ring}]
 }
+vwire metal1 $x_bleed_end [expr {$y_bleed - $bleed_ring}] [expr {$y_bleed + $bleed_ring}] 0.23
+hwire metal1 [expr {$y_bleed - $bleed_ring}] [expr {$x_input - 0.2}] [expr {$x_bleed - $bleed_half + 0.2}] 0.23
 
 # ---------------------------------------------------------------- second stage
 # MO spans the block. Its sources strap above its drains, so that VSS lies
@@ -219,12 +222,14 @@ foreach sign {1 -1} {
 }
 hwire metal1 [expr {$y_second + $o_ring}] $x_spine [expr {$x_ring + 0.2}] 0.23
 hwire metal1 [expr {$y_second - $o_ring}] $x_spine [expr {$x_ring + 0.2}] 0.23
-vwire metal1 $x_spine [expr {$y_second - $o_ring}] [expr {$y_bleed + $bleed_ring}] 0.4
+vwire metal1 $x_spine [expr {$y_second - $o_ring}] [expr {$y_load + $b_ring}] 0.4
 
 # ---------------------------------------------------------------- DB, RZ and CC
-# DB leaves the input section on its track, drops onto the MO gate bar at
-# gate 38 and goes on to RZ. RZ's other end rises to the top plate of CC.
-set x_drop [expr {$x_second + [gate_x $o_fingers $o_length 38]}]
+# DB leaves the input section on its track over the bleeders, drops onto
+# the MO gate bar at the first gate past them and goes on to RZ. RZ's other
+# end rises to the top plate of CC.
+set drop_gate [expr {int(ceil(($x_bleed_end + 2.0 - $x_second) / [finger_pitch $o_length] + $o_fingers / 2.0 - 0.5))}]
+set x_drop [expr {$x_second + [gate_x $o_fingers $o_length $drop_gate]}]
 lappend reach(DB) $x_drop
 vwire metal3 $x_drop $o_pad $y_db 0.4
 stack $x_drop $o_pad {via1 via2}
@@ -272,6 +277,7 @@ set x_pl [expr {$x_current + [gate_x $l_fingers $l_length [expr {$l_fingers / 2 
 via via1 $x_pl $l_pad
 vwire metal2 $x_pl $l_pad $y_bottom 0.32
 
+hwire metal2 $y_vout [expr {$x_second + [strip_x $o_fingers $o_length [expr {$o_fingers - 1}]]}] $x_current 0.32
 foreach y [list [expr {$y_current + 2.0}] $y_vout] { via via2 $x_current $y }
 vwire metal3 $x_current [expr {$y_current + 2.0}] [expr {$y_miller - 19.0}] 0.6
 
