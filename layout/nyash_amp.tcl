@@ -142,7 +142,7 @@ set gate_bar_half [expr {($m_length - 0.04) / 2.0}]
 hwire metal1 $m_pad [expr {[lindex $gate_span 0] - $gate_bar_half}] [expr {[lindex $gate_span 1] + $gate_bar_half}] 0.23
 hwire metal1 $b_pad [expr {[lindex $gate_span 0] - $gate_bar_half}] [expr {[lindex $gate_span 1] + $gate_bar_half}] 0.23
 
-# Row dummies: every strip to the ring on the strap side, gates to the pad side
+# Row dummies: strips to the bottom ring, gates to the ring on the pad side
 foreach x [list $x_dummy $x_dummy2] suffix {L R} {
     place MMD$suffix nfet_01v8_lvt $x $y_mirror "" w $m_width l $m_length nf 2 guard 1 botc 0
     place MBD$suffix nfet_01v8     $x $y_load   "" w $b_width l $b_length nf 2 guard 1 topc 0
@@ -201,8 +201,9 @@ vwire metal1 $x_bleed_end [expr {$y_bleed - $bleed_ring}] [expr {$y_bleed + $ble
 hwire metal1 [expr {$y_bleed - $bleed_ring}] [expr {$x_input - 0.2}] [expr {$x_bleed - $bleed_half + 0.2}] 0.23
 
 # ---------------------------------------------------------------- second stage
-# MO spans the block. Its sources strap above its drains, so that VSS lies
-# between the DB gate bar and the VOUT strap.
+# MO runs under the input section, the bleeders and RZ. Its sources strap
+# above its drains, so that VSS lies between the DB gate bar and the VOUT
+# strap.
 set x_second [expr {$x_ring + [ring_x $o_fingers $o_length]}]
 set o_pad    [expr {$y_second + $o_width / 2.0 + 0.12}]
 set y_vout   [expr {$y_second - 3.0}]
