@@ -90,20 +90,20 @@ let loop_deg = 180/pi*cph(loop)
 let loop_re = re(loop)
 
 * A failed measure keeps the value set here, which fails the checks below
-let dc_gain_db = 0
-let dc_real = 0
-let ugf_hz = 0
-let deg_at_ugf = 0
+let dc_gain_db = -1
+let dc_real = -1
+let ugf_hz = -1
+let deg_at_ugf = 1
 meas ac dc_gain_db find loop_db at=10
 meas ac dc_real find loop_re at=10
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac deg_at_ugf find loop_deg when loop_db=0 fall=1
 
-if dc_real <= 0
-  echo "error: the DC loop gain has the positive-feedback sign, no margin printed"
+if dc_real <= 0 or dc_gain_db <= 0
+  echo "error: no DC loop gain of the negative-feedback sign, no margin printed"
 else
-  if ugf_hz <= 0
-    echo "error: the loop gain never falls through 0 dB, no margin printed"
+  if ugf_hz <= 0 or deg_at_ugf >= 0
+    echo "error: no crossing of 0 dB with a phase lag, no margin printed"
   else
     let pm_deg = 180 + deg_at_ugf
     let ugf_mhz = ugf_hz/1e6
