@@ -136,6 +136,25 @@ def nodes(path, cells):
         scope = cell
 
 
+def kit_instance(path, cells):
+    """Path cut at the first instance of a kit device that the netlists do not hold.
+
+    Magic extracts a poly resistor as the kit's width-named wrapper
+    (sky130_fd_pr__res_high_po_2p85), whose noise source sits one level
+    deeper than under the schematic's sky130_fd_pr__res_high_po.
+    """
+    scope = ""
+    for depth, name in enumerate(path):
+        cell = cells[scope][1].get(name, ([], None))[1]
+        if cell is None or cell in cells:
+            scope = cell or scope
+            continue
+        if cell.startswith("sky130_fd_pr__"):
+            return path[:depth + 1]
+        return path
+    return path
+
+
 def drain(path, cells):
     """Net of the first node of the instance at path, named from the top level."""
     return nodes(path, cells)[0]
@@ -189,7 +208,7 @@ def group(kind, path, cells, sources=frozenset()):
 def split(path, cells):
     """Total, rms of each group and (group, mean square) of each device, in V."""
     total, found = sources(read_split(path), path)
-    instances = [device(source) for source in found]
+    instances = [(kind, kit_instance(path, cells)) for kind, path in map(device, found)]
     loads = load_sources(instances, cells)
     devices = {}
     for (kind, instance), value in zip(instances, found.values()):

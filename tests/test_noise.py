@@ -90,7 +90,7 @@ def test_components_are_not_counted(folder):
 def test_largest_device_listed_first(folder):
     result = noise(folder)
     listing = result.stderr.split("noise_split.txt: largest devices\n")[1].splitlines()
-    assert listing[0].split()[:2] == ["xdut.xcore.x40.x0", "input"]
+    assert listing[0].split()[:2] == ["xdut.xcore.x40", "input"]
     assert all(line.startswith("  ") for line in listing[:10])
     assert listing[10] == "noise_hump.txt: largest devices"
 
@@ -107,6 +107,16 @@ def test_device_moves_with_its_drain(folder):
 def test_degeneration_resistor_of_a_load(folder):
     edit(folder / "cells.spice", "XMBB INB NB VSS VSS", "XMBB INB NB SB VSS")
     edit(folder / "cells.spice", "XRZ CZ INB VSS", "XRZ SB VSS VSS")
+    found = figures(noise(folder))
+    assert found["noise_loads_uv"] == pytest.approx(math.hypot(20, 12), rel=1e-5)
+    assert found["noise_second_uv"] == pytest.approx(math.sqrt(29 ** 2 - 12 ** 2), rel=1e-5)
+
+
+def test_extracted_resistor_wrapper(folder):
+    edit(folder / "cells.spice", "XMBB INB NB VSS VSS", "XMBB INB NB SB VSS")
+    edit(folder / "cells.spice", "XRZ CZ INB VSS sky130_fd_pr__res_high_po w=1.41 l=3.5 mult=1 m=1",
+         "XRZ SB VSS VSS sky130_fd_pr__res_high_po_2p85 l=38")
+    edit(folder / "noise_split.txt", "xdut.xamp.xrz.rbody", "xdut.xamp.xrz.x0.rbody", count=3)
     found = figures(noise(folder))
     assert found["noise_loads_uv"] == pytest.approx(math.hypot(20, 12), rel=1e-5)
     assert found["noise_second_uv"] == pytest.approx(math.sqrt(29 ** 2 - 12 ** 2), rel=1e-5)
