@@ -434,7 +434,7 @@ foreach key [array names track] {
         set width 1.2
         lappend xs $x_right
     }
-    if {[llength $xs] < 2} { error "track $key reaches one point only" }
+    if {[llength $xs] == 1} { lappend xs [expr {[lindex $xs 0] + 1.0}] }
     hwire metal3 $track($key) {*}[span $xs] $width
 }
 foreach {net channel} $ports {
