@@ -131,13 +131,13 @@ proc strip_at {name index} {
     return [expr {$::centre($name) + [strip_x $nf $l $index]}]
 }
 
-proc put {name x_center} {
+proc put {name x_center {y_center ""}} {
     global sizes centre device
     lassign [fingers $sizes($name)] nf l width
     set model [expr {[is_pmos $name] ? "pfet_01v8" : "nfet_01v8"}]
     set flip [expr {[is_pmos $name] ? "" : "upsidedown"}]
     set centre($name) $x_center
-    set device($name) [device_y $name]
+    set device($name) [expr {$y_center eq "" ? [device_y $name] : $y_center}]
     place $name $model $x_center $device($name) $flip w $width l $l nf $nf guard 1
     # a lone far gate pad is closed up to the metal1 area
     if {($nf == 1 || [is_long $name]) && $l < 0.5} {
@@ -234,14 +234,27 @@ proc wire_device {name {drops {}}} {
     gate $name $gate_net $riser
 }
 
-# Inverter column of the delay chains: both gates on one metal1 line and both
-# drains on one metal2 line across the channel
+# Inverter column in the channel, NMOS below PMOS, for the delay chains and
+# the PD inverter. Every gate and drain line stays inside the column, and the
+# sources run out to the rails under the tracks.
 proc column {pmos nmos x_center input output next} {
-    global device y_jump y_join
-    put $pmos $x_center
-    put $nmos $x_center
+    global device y_mid
+    set half [column_half $pmos $nmos]
+    put $pmos $x_center [expr {$y_mid + 0.25 + [finger_width $pmos] / 2.0 + 1.095}]
+    put $nmos $x_center [expr {$y_mid - 0.25 - [finger_width $nmos] / 2.0 - 0.87}]
+    # the well reaches up into the PMOS row well, as a gap would be too narrow
+    rect nwell [expr {$x_center - $half - 0.5}] [expr {$y_mid + 0.25}] [expr {$x_center + $half + 0.5}] $::y_vdd
+
+    set y_join [expr {$y_mid - 0.3}]
+    set y_jump [expr {$y_mid + 0.2}]
     foreach name [list $pmos $nmos] {
-        terminal $name 0 [expr {[is_pmos $name] ? "VDD" : "VSS"}] outer
+        set rail [expr {[is_pmos $name] ? "VDD" : "VSS"}]
+        terminal $name 0 $rail outer
+        set y_ring [expr {$device($name) - [inward $name] * ([finger_width $name] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785))}]
+        ring_tie [expr {$x_center - [ring_half $name]}] [expr {$x_center + [ring_half $name]}] $y_ring
+        via via1 [strip_at $name 0] $y_ring
+        lappend ::stubs [list $rail [strip_at $name 0] {*}[span [list $device($name) [ring_y $name]]] 0.32]
+
         set y_strip($name) [strip_y $name inner]
         set x_drain($name) [strip_at $name 1]
         via via1 $x_drain($name) $y_strip($name)
@@ -252,21 +265,15 @@ proc column {pmos nmos x_center input output next} {
     if {[is_long $pmos]} { long_gate_bar $x_center [bar_y $pmos inner] 1 [dict get $::sizes($pmos) l] }
 
     if {$input ne ""} {
-        set x_tap [expr {$x_center - 0.8}]
-        hwire metal1 [track_y $input] $x_tap $x_center 0.23
-        stack $x_tap [track_y $input] {via1 via2}
-        lappend ::reach($input) $x_tap
-        lappend ::stubs [list $input $x_tap [track_y $input] [track_y $input] 0.37]
+        set x_tap [expr {$x_center - $half - 0.35}]
+        via via1 $x_tap $y_jump
+        hwire metal1 $y_jump $x_tap $x_center 0.23
+        stub $input $x_tap $y_jump
     }
+    # outputs leave on the drain strip further from the sources
     foreach net $output {
-        set y_track [track_y $net]
-        set x_out [expr {$y_track > $y_join ? $x_drain($pmos) : $x_drain($nmos)}]
-        via via2 $x_out $y_track
-        lappend ::reach($net) $x_out
+        stub $net [expr {max($x_drain($pmos), $x_drain($nmos))}] $y_mid 0.32
     }
-    set drain [expr {$output eq "" ? $pmos : $output}]
-    lappend ::stubs [list $drain $x_drain($pmos) $y_join [expr {$::track_top + 0.5}] 0.32]
-    lappend ::stubs [list $drain $x_drain($nmos) [expr {$::track_bottom - 0.5}] $y_join 0.32]
     if {$next ne ""} {
         via via1 $x_drain($pmos) $y_jump
         hwire metal1 $y_jump $x_drain($pmos) $next 0.23
@@ -318,8 +325,7 @@ foreach nets_on_track $track_order index [lsearch -all $track_order *] {
         set reach($net) {}
     }
 }
-set y_join [expr {$track_bottom - 0.45}]
-set y_jump [expr {$track_top + 0.45}]
+set y_mid [expr {($track_top + $track_bottom) / 2.0}]
 set stubs {}
 set drops {}
 
