@@ -58,7 +58,7 @@ array set nets {
     MNTRKK  {hold_late   VSS      TRK      -1}
     MPTRKB  {clk_buf     VDD      TRK_B     1}
     MPTRKBK {hold_late_b VDD      TRK_B     1}
-    MNTRKB1 {hold_late_b trkb_mid TRK_B     1}
+    MNTRKB1 {hold_late_b trkb_mid TRK_B    -1}
     MNTRKB2 {clk_buf     VSS      trkb_mid  1}
     MPHOLDP {PD          VDD      hold_top  1}
     MPHOLD1 {clk_buf     hold_top hold_mid  1}
@@ -80,15 +80,17 @@ set stub_width   0.26
 set rail_width   1.2
 
 # Tracks from the top of the channel down; nets on one track never overlap
+# (hold_late_b has no neighbour over its span, as it is the weakest long net
+# and hold_late moves against it)
 set track_order {
-    {trk_mid hold_top}
+    {trk_mid hold_late_b hold_top}
     {clk_b hold_mid}
     {clk_buf}
     {PD}
-    {TRK TRK_B}
+    {TRK_B}
+    {TRK}
     {hold_late}
-    {trk_late}
-    {trk_off hold_late_b}
+    {trk_off trk_late}
     {PDB HOLD}
     {CLK trkb_mid}
     {nand_mid}
@@ -108,10 +110,16 @@ proc ring_half {name} {
 # Gate bar, ring and strip heights. PMOS gate pads face the channel below;
 # NMOS devices are turned upside down so that theirs face it from below.
 proc finger_width {name} { lindex [fingers $::sizes($name)] 2 }
+# Every device sits on the channel, which keeps gate and drain drops short;
+# the sources run out to the rails on metal2.
 proc device_y {name} {
     set half [expr {[finger_width $name] / 2.0}]
-    if {[is_pmos $name]} { return [expr {$::y_vdd - $half - 0.83}] }
-    return [expr {$::y_vss + $half + 0.785}]
+    if {[is_pmos $name]} { return [expr {$::y_vdd - $::p_reach + $half + 0.32}] }
+    return [expr {$::y_vss + $::n_reach - $half - 0.275}]
+}
+proc outer_ring_y {name} {
+    set ring [expr {[finger_width $name] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785)}]
+    return [expr {$::device($name) - [inward $name] * $ring}]
 }
 proc inward {name} { return [expr {[is_pmos $name] ? -1 : 1}] }
 proc bar_y {name side} {
@@ -185,6 +193,7 @@ proc terminal {name indices net side {drop_index ""}} {
             set x_strip [strip_at $name $index]
             vwire metal2 $x_strip $y [ring_y $name] 0.32
             via via1 $x_strip [ring_y $name]
+            via via1 $x_strip [outer_ring_y $name]
         }
         return
     }
@@ -218,6 +227,8 @@ proc gate {name net side} {
 
 proc wire_device {name {drops {}}} {
     lassign $::nets($name) gate_net even_net odd_net riser
+    set x0 $::centre($name)
+    ring_tie [expr {$x0 - [ring_half $name]}] [expr {$x0 + [ring_half $name]}] [outer_ring_y $name]
     lassign [fingers $::sizes($name)] nf
     if {$nf == 1} {
         set even 0
@@ -250,9 +261,7 @@ proc column {pmos nmos x_center input output next} {
     foreach name [list $pmos $nmos] {
         set rail [expr {[is_pmos $name] ? "VDD" : "VSS"}]
         terminal $name 0 $rail outer
-        set y_ring [expr {$device($name) - [inward $name] * ([finger_width $name] / 2.0 + ([is_pmos $name] ? 0.83 : 0.785))}]
-        ring_tie [expr {$x_center - [ring_half $name]}] [expr {$x_center + [ring_half $name]}] $y_ring
-        via via1 [strip_at $name 0] $y_ring
+        ring_tie [expr {$x_center - [ring_half $name]}] [expr {$x_center + [ring_half $name]}] [outer_ring_y $name]
         lappend ::stubs [list $rail [strip_at $name 0] {*}[span [list $device($name) [ring_y $name]]] 0.32]
 
         set y_strip($name) [strip_y $name inner]
@@ -330,9 +339,9 @@ set stubs {}
 set drops {}
 
 # ---------------------------------------------------------------- devices
-# Left of the axis: TRK stage, trk_off driver, clock buffer, TRK delay
-# chain, NAND input and the PD inverter. Right: TRK_B stage, HOLD stage and
-# the HOLD delay chain.
+# Left of the axis: TRK stage, trk_off driver, clock buffer, NAND input and
+# the PD inverter. Right: TRK_B stage, the two delay chains and the HOLD
+# stage, so that the weak chain outputs stay short.
 proc slot {pmos nmos edge direction} {
     set p_end [row $pmos $edge $direction $::device_gap]
     set n_end [row $nmos $edge $direction $::device_gap]
@@ -343,18 +352,17 @@ set edge [expr {-$exit_x - 0.6}]
 set edge [slot {MPTRK2 MPTRK1} {MNTRK MNTRKK} $edge -1]
 set edge [slot {MP3} {MN3} $edge -1]
 set edge [slot {MP2} {MN2} $edge -1]
-set delay_t {{MPDT1 MNDT1} {MPDT2 MNDT2} {MPDT3 MNDT3} {MPDT4 MNDT4}}
-set edge [expr {$edge - [chain_width $delay_t]}]
-chain $delay_t $edge {TRK "" "" ""} {"" "" "" trk_late}
-set edge [slot {MP1P MP1} {MN1P MN1} [expr {$edge - $device_gap}] -1]
-set x_left [expr {$edge - [chain_width {{MPIN MNIN}}]}]
+set edge [slot {MP1P MP1} {MN1P MN1} $edge -1]
+set x_left [expr {$edge + $device_gap - [chain_width {{MPIN MNIN}}]}]
 chain {{MPIN MNIN}} $x_left PD PDB
 
 set edge [expr {$exit_x + 0.6}]
 set edge [slot {MPTRKB MPTRKBK} {MNTRKB1 MNTRKB2} $edge 1]
-set edge [slot {MPHOLD1 MPHOLD2 MPHOLDP} {MNHOLD1 MNHOLD2 MNHOLDP} $edge 1]
-set x_right [chain {{MPDH1 MNDH1} {MPDH2 MNDH2} {MPDH3 MNDH3} {MPDH4 MNDH4}} $edge \
-                 {HOLD "" "" ""} {"" "" hold_late_b hold_late}]
+set edge [chain {{MPDH1 MNDH1} {MPDH2 MNDH2} {MPDH3 MNDH3} {MPDH4 MNDH4}} $edge \
+              {HOLD "" "" ""} {"" "" hold_late_b hold_late}]
+set edge [chain {{MPDT1 MNDT1} {MPDT2 MNDT2} {MPDT3 MNDT3} {MPDT4 MNDT4}} [expr {$edge + $column_gap}] \
+              {TRK "" "" ""} {"" "" "" trk_late}]
+set x_right [expr {[slot {MPHOLD2 MPHOLD1 MPHOLDP} {MNHOLD2 MNHOLD1 MNHOLDP} [expr {$edge + $device_gap}] 1] - $device_gap}]
 
 foreach name [array names nets] { wire_device $name [lookup $drops $name] }
 
@@ -387,18 +395,20 @@ foreach a $stubs {
 }
 
 # ---------------------------------------------------------------- outputs
-# TRK_B runs as far along its track as TRK runs to the delay chain, so both
-# outputs carry the same wiring inside the cell.
+# TRK_B runs along its track over the mirror image of the TRK span, and both
+# metal4 exits reach down to the lower track, so that both outputs carry the
+# same wiring inside the cell.
 set x_left_edge  [expr {$x_left - 0.6}]
 set x_right_edge [expr {$x_right + 0.6}]
 set y_top        [expr {$y_vdd + $rail_width - 0.115}]
 set y_bottom     [expr {$y_vss - $rail_width + 0.115}]
-lappend reach(TRK)   [expr {-$exit_x}]
-lappend reach(TRK_B) $exit_x [expr {-[lindex [span $reach(TRK)] 0]}]
-foreach net {TRK TRK_B} x [list [expr {-$exit_x}] $exit_x] {
-    via via3 $x $track($net)
-    vwire metal4 $x $track($net) $y_top 0.6
-    label_net $net metal4 $x [expr {$y_top - 0.3}]
+lappend reach(TRK) [expr {-$exit_x}]
+lappend reach(TRK_B) $exit_x {*}[lmap x_end [span $reach(TRK)] {expr {-$x_end}}]
+set y_exit [expr {min($track(TRK), $track(TRK_B))}]
+foreach net {TRK TRK_B} x_exit [list [expr {-$exit_x}] $exit_x] {
+    via via3 $x_exit $track($net)
+    vwire metal4 $x_exit $y_exit $y_top 0.6
+    label_net $net metal4 $x_exit [expr {$y_top - 0.3}]
 }
 
 # ---------------------------------------------------------------- tracks
@@ -424,7 +434,6 @@ foreach name [array names sizes MP*] { set p_depth [expr {max($p_depth, [finger_
 rect nwell $x_left_edge [expr {$y_vdd - $p_depth - 0.265}] $x_right_edge [expr {$y_vdd + 0.265}]
 
 foreach net {VDD VSS} y_ring [list $y_vdd $y_vss] side {1 -1} {
-    ring_tie $x_left_edge $x_right_edge $y_ring
     set y_rail [expr {$y_ring + $side * ($rail_width / 2.0 - 0.115)}]
     hwire metal1 $y_rail $x_left_edge $x_right_edge $rail_width
     hwire metal3 $y_rail $x_left_edge $x_right_edge $rail_width
