@@ -69,9 +69,10 @@ array set nets {
 }
 
 # ---------------------------------------------------------------- floorplan
-# NMOS row below on the VSS rail, PMOS row above on the VDD rail, and a
-# channel of metal3 tracks between them. The output stages meet at x = 0,
-# where TRK and TRK_B rise on metal4 to the top edge, which faces the core.
+# NMOS row below, PMOS row above and a channel of metal3 tracks between
+# them, with the rails along the outer edges. The output stages meet at
+# x = 0, where TRK and TRK_B rise on metal4 to the top edge, which faces the
+# core.
 set device_gap   1.0
 set column_gap   0.5
 set track_pitch  0.8
@@ -99,7 +100,6 @@ set track_order {
 # ---------------------------------------------------------------- helpers
 source [file join [file dirname [info script]] common.tcl]
 
-proc lookup {table key} { return [expr {[dict exists $table $key] ? [dict get $table $key] : ""}] }
 proc is_long {name} { return [expr {[dict get $::sizes($name) l] > 0.26}] }
 proc is_pmos {name} { return [string match MP* $name] }
 proc ring_half {name} {
@@ -107,11 +107,11 @@ proc ring_half {name} {
     return [expr {$nf / 2.0 * [finger_pitch $l] + 0.57}]
 }
 
-# Gate bar, ring and strip heights. PMOS gate pads face the channel below;
-# NMOS devices are turned upside down so that theirs face it from below.
 proc finger_width {name} { lindex [fingers $::sizes($name)] 2 }
+
 # Every device sits on the channel, which keeps gate and drain drops short;
-# the sources run out to the rails on metal2.
+# the sources run out to the rails on metal2. PMOS gate pads face the channel
+# below; NMOS devices are turned upside down so that theirs face it too.
 proc device_y {name} {
     set half [expr {[finger_width $name] / 2.0}]
     if {[is_pmos $name]} { return [expr {$::y_vdd - $::p_reach + $half + 0.32}] }
@@ -133,7 +133,7 @@ proc strip_y {name side} {
     set sign [expr {$side eq "inner" ? [inward $name] : -[inward $name]}]
     return [expr {$::device($name) + $sign * ($width / 2.0 - 0.25)}]
 }
-proc ring_y {name} { return [expr {[is_pmos $name] ? $::y_vdd : $::y_vss}] }
+proc rail_y {name} { return [expr {[is_pmos $name] ? $::y_vdd : $::y_vss}] }
 proc strip_at {name index} {
     lassign [fingers $::sizes($name)] nf l
     return [expr {$::centre($name) + [strip_x $nf $l $index]}]
@@ -179,8 +179,8 @@ proc stub {net x y {width ""}} {
 }
 
 # Strips of one net: a bar on metal2 where there are several, then either a
-# drop to each strip's rail cut or one drop into the channel
-proc terminal {name indices net side {drop_index ""}} {
+# drop from each strip to its ring and rail or one drop into the channel
+proc terminal {name indices net side} {
     lassign [fingers $::sizes($name)] nf l
     set y [strip_y $name $side]
     if {[llength $indices] > 1} {
@@ -191,16 +191,13 @@ proc terminal {name indices net side {drop_index ""}} {
     if {$net in {VDD VSS}} {
         foreach index $indices {
             set x_strip [strip_at $name $index]
-            vwire metal2 $x_strip $y [ring_y $name] 0.32
-            via via1 $x_strip [ring_y $name]
+            vwire metal2 $x_strip $y [rail_y $name] 0.32
+            via via1 $x_strip [rail_y $name]
             via via1 $x_strip [outer_ring_y $name]
         }
         return
     }
-    if {$drop_index eq ""} { set drop_index [lindex $indices end] }
-    foreach index $drop_index {
-        stub $net [strip_at $name $index] $y [expr {[llength $indices] > 1 ? 0.32 : ""}]
-    }
+    stub $net [strip_at $name [lindex $indices end]] $y [expr {[llength $indices] > 1 ? 0.32 : ""}]
 }
 
 # Gate bars joined on a metal2 riser beside the ring, which drops into the channel
@@ -225,7 +222,7 @@ proc gate {name net side} {
     stub $net $x_riser $y_from
 }
 
-proc wire_device {name {drops {}}} {
+proc wire_device {name} {
     lassign $::nets($name) gate_net even_net odd_net riser
     set x0 $::centre($name)
     ring_tie [expr {$x0 - [ring_half $name]}] [expr {$x0 + [ring_half $name]}] [outer_ring_y $name]
@@ -240,8 +237,8 @@ proc wire_device {name {drops {}}} {
     # a net on the supply takes the outer strap; a series device whose
     # nets both go to the channel keeps its wider group outside
     set even_side [expr {$even_net in {VDD VSS} || [llength $even] > 1 && $odd_net ni {VDD VSS} ? "outer" : "inner"}]
-    terminal $name $even $even_net $even_side [lookup $drops even]
-    terminal $name $odd $odd_net inner [lookup $drops odd]
+    terminal $name $even $even_net $even_side
+    terminal $name $odd $odd_net inner
     gate $name $gate_net $riser
 }
 
@@ -262,7 +259,7 @@ proc column {pmos nmos x_center input output next} {
         set rail [expr {[is_pmos $name] ? "VDD" : "VSS"}]
         terminal $name 0 $rail outer
         ring_tie [expr {$x_center - [ring_half $name]}] [expr {$x_center + [ring_half $name]}] [outer_ring_y $name]
-        lappend ::stubs [list $rail [strip_at $name 0] {*}[span [list $device($name) [ring_y $name]]] 0.32]
+        lappend ::stubs [list $rail [strip_at $name 0] {*}[span [list $device($name) [rail_y $name]]] 0.32]
 
         set y_strip($name) [strip_y $name inner]
         set x_drain($name) [strip_at $name 1]
@@ -336,7 +333,6 @@ foreach nets_on_track $track_order index [lsearch -all $track_order *] {
 }
 set y_mid [expr {($track_top + $track_bottom) / 2.0}]
 set stubs {}
-set drops {}
 
 # ---------------------------------------------------------------- devices
 # Left of the axis: TRK stage, trk_off driver, clock buffer, NAND input and
@@ -364,7 +360,7 @@ set edge [chain {{MPDT1 MNDT1} {MPDT2 MNDT2} {MPDT3 MNDT3} {MPDT4 MNDT4}} [expr 
               {TRK "" "" ""} {"" "" "" trk_late}]
 set x_right [expr {[slot {MPHOLD2 MPHOLD1 MPHOLDP} {MNHOLD2 MNHOLD1 MNHOLDP} [expr {$edge + $device_gap}] 1] - $device_gap}]
 
-foreach name [array names nets] { wire_device $name [lookup $drops $name] }
+foreach name [array names nets] { wire_device $name }
 
 # ---------------------------------------------------------------- channel check
 # Drops of different nets must clear each other, and each other's cut pads,
@@ -401,7 +397,6 @@ foreach a $stubs {
 set x_left_edge  [expr {$x_left - 0.6}]
 set x_right_edge [expr {$x_right + 0.6}]
 set y_top        [expr {$y_vdd + $rail_width - 0.115}]
-set y_bottom     [expr {$y_vss - $rail_width + 0.115}]
 lappend reach(TRK) [expr {-$exit_x}]
 lappend reach(TRK_B) $exit_x {*}[lmap x_end [span $reach(TRK)] {expr {-$x_end}}]
 set y_exit [expr {min($track(TRK), $track(TRK_B))}]
@@ -428,7 +423,8 @@ foreach net {CLK PD} { label_net $net metal3 [expr {$x_left_edge + 0.2}] $track(
 label_net HOLD metal3 [expr {$x_right_edge - 0.2}] $track(HOLD)
 
 # ---------------------------------------------------------------- supplies
-# Ring rails on metal1 under metal3 straps along the whole cell
+# Rails on metal1 under metal3 straps along the whole cell, and one well
+# over the PMOS row
 set p_depth 0.0
 foreach name [array names sizes MP*] { set p_depth [expr {max($p_depth, [finger_width $name] + 1.66)}] }
 rect nwell $x_left_edge [expr {$y_vdd - $p_depth - 0.265}] $x_right_edge [expr {$y_vdd + 0.265}]
@@ -443,7 +439,6 @@ foreach net {VDD VSS} y_ring [list $y_vdd $y_vss] side {1 -1} {
     }
     label_net $net metal3 [expr {$x_left_edge + 0.5}] $y_rail
 }
-puts "CELL [format %.2f [expr {$x_right_edge - $x_left_edge}]] x [format %.2f [expr {$y_top - $y_bottom}]]"
 
 gds write build/nyash_driver.gds
 quit -noprompt
