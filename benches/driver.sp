@@ -60,6 +60,7 @@ chold    hold     0        20f
 * ---------------------------------------------------------------- analysis
 .save v(vsup) v(trk) v(trk_b) v(hold) i(vsup)
 .tran 2p 380n 0 20p
+.options num_threads=1 klu
 
 .control
 run
