@@ -76,19 +76,20 @@ array set nets {
 set device_gap   1.0
 set column_gap   0.5
 set track_pitch  0.8
-set exit_x       0.6
+set exit_x       1.5
 set stub_width   0.26
 set rail_width   1.2
 
-# Tracks from the top of the channel down; nets on one track never overlap
-# (hold_late_b has no neighbour over its span, as it is the weakest long net
-# and hold_late moves against it)
+# Tracks from the top of the channel down; nets on one track never overlap.
+# hold_late_b has no neighbour over its span, as it is the weakest long net
+# and hold_late moves against it. The static PD track lies between TRK and
+# TRK_B, which switch against each other.
 set track_order {
     {trk_mid hold_late_b hold_top}
     {clk_b hold_mid}
     {clk_buf}
-    {PD}
     {TRK_B}
+    {PD}
     {TRK}
     {hold_late}
     {trk_off trk_late}
