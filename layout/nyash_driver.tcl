@@ -76,6 +76,7 @@ array set nets {
 set device_gap   1.0
 set column_gap   0.5
 set track_pitch  0.8
+set axis_gap     1.2
 set exit_x       1.5
 set stub_width   0.26
 set rail_width   1.2
@@ -345,7 +346,7 @@ proc slot {pmos nmos edge direction} {
     return [expr {$direction < 0 ? min($p_end, $n_end) : max($p_end, $n_end)}]
 }
 
-set edge [expr {-$exit_x - 0.6}]
+set edge [expr {-$axis_gap}]
 set edge [slot {MPTRK2 MPTRK1} {MNTRK MNTRKK} $edge -1]
 set edge [slot {MP3} {MN3} $edge -1]
 set edge [slot {MP2} {MN2} $edge -1]
@@ -353,7 +354,7 @@ set edge [slot {MP1P MP1} {MN1P MN1} $edge -1]
 set x_left [expr {$edge + $device_gap - [chain_width {{MPIN MNIN}}]}]
 chain {{MPIN MNIN}} $x_left PD PDB
 
-set edge [expr {$exit_x + 0.6}]
+set edge $axis_gap
 set edge [slot {MPTRKB MPTRKBK} {MNTRKB1 MNTRKB2} $edge 1]
 set edge [chain {{MPDH1 MNDH1} {MPDH2 MNDH2} {MPDH3 MNDH3} {MPDH4 MNDH4}} $edge \
               {HOLD "" "" ""} {"" "" hold_late_b hold_late}]
