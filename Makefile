@@ -53,11 +53,16 @@ build/%.gds: layout/%.tcl layout/common.tcl
 
 # Magic extracts every finger as its own transistor, which makes the macro's
 # transients about four times slower. The macro is simulated from the same
-# extraction with parallel fingers merged; each block's own sign-off keeps
-# Magic's netlist as it is.
+# extraction with parallel fingers and resistor bodies merged; each block's
+# own sign-off keeps Magic's netlist as it is.
 build/%_merged.spice: build/%.gds build/%.spice signoff/%.toml
 	signoff extract signoff/$*.toml
-	$(PYTHON) -m nyash.merge build/extracted/$*.spice --out $@
+	$(PYTHON) -m nyash.merge build/extracted/$*.spice $(MERGE_FLAGS) --out $@
+
+# The trim DAC's nets are static while the macro runs, so the couplings
+# under 1 fF among them go to VSS at both ends, which saves about a sixth of
+# every transient. VTRIM keeps its total capacitance.
+build/nyash_trimdac_merged.spice: MERGE_FLAGS = --ground-below 1e-15
 
 # ---------------------------------------------------------------- tests
 test:

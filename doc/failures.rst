@@ -721,3 +721,106 @@ back. About 0.9 dB of the change is the new bias-cell draw and about
 fix was tried yet; the miss stands in ``signoff/pending``. The levers of
 section 6 remain: the mirror's mismatch current (45 uV of the 46 uV sigma of
 the static second harmonic) and the bias cell (21 uV).
+
+8. Leaf block layout
+====================
+
+Figures in this section come from ``signoff run`` of each block's own
+configuration (``signoff/nyash_amp.toml``, ``nyash_bias.toml``,
+``nyash_driver.toml`` and ``nyash_trimdac.toml``) and from ``signoff sim``
+of the macro benches at tt with the block extracted (capacitance only).
+
+8.1 Total width given as the finger width
+-----------------------------------------
+The kit's MOS generator takes ``w`` per finger. The first amplifier script
+passed each device's total width, which drew 70 um fingers, thousands of
+DRC errors and an LVS result with every port shorted to the substrate. Each
+script now passes W/nf, as the core's does.
+
+8.2 MIM capacitors over 30 um
+-----------------------------
+The generator clips a cap_mim_m3_1 at 30 um a side, with only a warning,
+so CC (38 um) and the bias filters CNB (32 um) and CPL (39 um) came out
+smaller than the schematic. The amplifier passes ``wmax`` and ``lmax`` to
+the generator; the bias cell paints the capacitor from its layers. Both
+pass DRC (the KLayout deck allows 40 um) and LVS at the drawn size.
+
+8.3 Design-rule slips
+---------------------
+Generated gate pads left alone failed met1.6 until a bar closed them, and
+one gate via placed 0.3 um off its pad left a 0.025 um metal1 notch
+(met1.2). Wide VDD and VSS tracks at the signal pitch broke met3.2, two
+drops of one net 0.3 um apart broke the via2 spacing, and metal3 tracks
+and via stacks within 1.2 um of a capacitor broke capm.2b_a and capm.11.
+Tracks now take their pitch from their widths, close drops share one via,
+and capacitors keep 1.5 um. A chain well 1.06 um from the PMOS row's well
+broke nwell.2a and now reaches into it. Long single-side-contact devices
+are centred on their ring with the channel off centre, which put the
+driver's rings 0.175 um off its rails (li.3); the driver keeps both gate
+contact rows. The bias script checks its own metal2 for shorts and spacing
+before it writes the GDS, which found two crossings in the first cut.
+
+8.4 Hold gaps lengthened by the driver's wiring
+-----------------------------------------------
+The driver's delay chains are 0.42/1 inverters, so wiring on their nodes
+sets the gaps. The first cut, with the chains spanning the whole channel,
+put about 7 fF on each node and gave 5.3 and 6.0 ns against 2.4 and 2.8 ns
+on the schematic (tt). Compact chain columns beside the HOLD stage brought
+this to 2.9 fF a node and 3.50 and 4.25 ns. With the wiring capacitance
+deleted from the extraction the gaps return to 2.33 and 2.72 ns, so the
+rest is the wiring itself. The gaps stay far above their 0.5 ns limit and
+shorten track by about 1.5 ns, which the settle and THD benches show no
+sign of at tt.
+
+8.5 Noise split on an extracted amplifier
+-----------------------------------------
+Magic extracts a poly resistor as the kit's width-named wrapper
+(sky130_fd_pr__res_high_po_2p85), whose noise source sits one level deeper
+than under the schematic's sky130_fd_pr__res_high_po. ``nyash/noise.py``
+looked for that wrapper among the project's cells and stopped, so the
+output noise row went unmeasured. It now cuts a source's path at the first
+kit device instance.
+
+8.6 Circuit faults that no longer reached the simulation
+--------------------------------------------------------
+The planted RZ and power-down faults edited only the schematics. Once the
+amplifier and bias cell were simulated from their extractions, neither
+edit reached the macro, and each block's LVS would have failed instead.
+Both patches now make the same change in the layout script, and their
+build runs ``make netlist layout``. Caught again: settling 0.63 mV at
+ss_hot with RZ at 3.5 um, and 101.2 uA at tt with MC2 wired past MSC2.
+
+8.7 No layout slip in the amplifier moves a locked row
+------------------------------------------------------
+The planted layout fault of the amplifier was to be a slip that passes DRC
+and LVS and fails a locked row. Four were tried on the drawn amplifier:
+
+- RZ drawn at 3 um: LVS compares resistor length and fails.
+- RZ drawn with the 0.69 um generator: LVS fails on the width.
+- RZ drawn as res_xhigh_po: LVS fails on the device type.
+- DA run on metal3 over the VOUT strap for 76 um: DRC and LVS pass, the
+  extraction adds 3.3 fF, and the track phase margin at fs_hot moves from
+  64.68 to 64.52 deg in the macro (block row 64.98 to 64.81 deg).
+
+Added capacitors on the block's own bench at fs_hot show why: 200 fF from
+DA to VOUT gives 60.7 deg and 1 pF 43.3 deg, while 500 fF from DA to VSS
+gives 63.1 deg and up to 1 pF from DB to VOUT raises the margin. A drawn
+slip would need about 250 fF between DA and VOUT, some 75 times what a
+route along the whole block gives. With capacitance-only extraction and an
+LVS that compares every device's size, a slip inside one leaf block reaches
+the simulation only through its wiring capacitance, and no leaf node but
+VTRIM is that sensitive; VTRIM meets VIN only in the assembled macro. The
+fault is listed in ``signoff/pending``.
+
+8.8 Parallel resistor bodies merged on the kit's wrapper
+-------------------------------------------------------
+To cut run time the merge step joins each resistor's parallel bodies, as
+the schematics give them (``mult=7 m=7``). Written on Magic's wrapper
+(``sky130_fd_pr__res_high_po_2p85 l=38 mult=7 m=7``), ngspice under the
+sign-off header drops the ``m`` when ``mult`` is also given, so each
+bleeder degeneration and the NB and PL sources had one body's conductance:
+the held error went to 1.2 V at tt with the bias cell so merged and to
+12 mV with the amplifier. A one-resistor deck showed it (0.224 mA against
+0.447 mA for two bodies at 1 V). The merge now writes the kit's base device
+with its width (``sky130_fd_pr__res_high_po w=2.85 l=38 mult=7 m=7``), as
+the schematics do, and the held error is back at 2.9685 mV.

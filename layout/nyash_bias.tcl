@@ -109,15 +109,21 @@ proc mos_geometry {device finger length fingers pads} {
         [expr {-$side * $shift}] $half_x [expr {$finger / 2.0 + $edge}]]
 }
 
+# Generator MOS with its gate pads on one side; returns its geometry
+proc place_mos {name device x y sizes pads} {
+    dict with sizes {}
+    set contacts [expr {$pads eq "top" ? {botc 0} : {topc 0}}]
+    place $name $device $x $y "" w $w l $l nf $nf guard 1 {*}$contacts
+    return [mos_geometry $device $w $l $nf $pads]
+}
+
 # A MOS with source and drain each taken up or down to a channel, its gate
 # pad bar run out past the right edge and dropped on the pad side, and its
 # ring tied on the given side. An empty gate leaves the bar for the row.
 proc mos {name device x y sizes pads source drain gate ring {drain_strip 1}} {
     global channel_up channel_down
     dict with sizes {}
-    set contacts [expr {$pads eq "top" ? {botc 0} : {topc 0}}]
-    place $name $device $x $y "" w $w l $l nf $nf guard 1 {*}$contacts
-    lassign [mos_geometry $device $w $l $nf $pads] pad ring_offset shift half_x
+    lassign [place_mos $name $device $x $y $sizes $pads] pad ring_offset shift half_x
     set y_strip [expr {$y + $shift}]
     lassign $source source_net source_side
     lassign $drain drain_net drain_side
@@ -171,9 +177,7 @@ proc mos {name device x y sizes pads source drain gate ring {drain_strip 1}} {
 proc dummy {name device x y sizes pads net side} {
     global channel_up channel_down
     dict with sizes {}
-    set contacts [expr {$pads eq "top" ? {botc 0} : {topc 0}}]
-    place $name $device $x $y "" w $w l $l nf $nf guard 1 {*}$contacts
-    lassign [mos_geometry $device $w $l $nf $pads] pad ring shift half_x
+    lassign [place_mos $name $device $x $y $sizes $pads] pad ring shift half_x
     set y_strip [expr {$y + $shift}]
     set xs {}
     for {set index 0} {$index <= $nf} {incr index} {
