@@ -16,7 +16,9 @@ rclk     clk_s    clk      100
 vin_s    vin_s    0        sin(0.45 0.2 4.84375meg {t_clk} 0 0)
 rin      vin_s    vin      100
 
-.tran 0.5n 7.35u
+* A 1 ns step ceiling reads THD 0.04 dB (tt) to 0.10 dB (ss_hot) higher
+* than 0.5 ns, at three quarters of the run time
+.tran 1n 7.35u
 .options method=gear reltol=1e-4 num_threads=1 klu
 
 .control
