@@ -74,7 +74,8 @@ while code < 64
     set tap = xdut.tap$&code
   end
   save v(vtrim) v(trim_lo) v(trim_hi) v($tap)
-  tran 0.1n 200n 0 0.5n uic
+  * Only the settled end of each run is read, so the step ceiling is 2 ns.
+  tran 0.1n 200n 0 2n uic
 
   * error against the ideal, drop across the selected path
   let last   = length(time) - 1

@@ -824,3 +824,39 @@ the held error went to 1.2 V at tt with the bias cell so merged and to
 0.447 mA for two bodies at 1 V). The merge now writes the kit's base device
 with its width (``sky130_fd_pr__res_high_po w=2.85 l=38 mult=7 m=7``), as
 the schematics do, and the held error is back at 2.9685 mV.
+
+8.9 CI over its time with every block extracted
+-----------------------------------------------
+With the amplifier, bias cell, driver and DAC extracted, ``signoff run
+signoff/nyash.toml`` took 30.5 minutes and 212 CPU minutes (spec items in
+25.4 minutes, faults in 5.1), against 18.0 minutes of spec items with the
+core alone extracted. By the run folders the THD bench rose from 67 to 95
+CPU minutes and the trim from 31 to 46. Swapping one block back to its
+schematic in a THD run at tt showed the DAC as the main cost: 206 s with
+every block extracted, 161 s with the DAC as a schematic, and 192 to 206 s
+for each of the others. Three steps were taken, each measured on a THD run
+at tt beside the one before:
+
+- Parallel resistor bodies merged into one instance (section 8.8): 184 to
+  162 s, THD the same to 0.03 dB.
+- The DAC's couplings under 1 fF split to VSS at both ends (every DAC net
+  is static while the macro runs): 163 to 140 s; THD moved 0.06 dB at tt,
+  and at ss_hot the DAC time constant went from 5.277 to 5.299 ns and the
+  VTRIM deviation from 0.0262 to 0.0266 mV.
+- After these two, ``.ci/run`` of commit bc0cb6c took 31 min 52 s and
+  202 CPU minutes, still over.
+- The THD bench at a 1 ns step ceiling instead of 0.5 ns: 186 to 128 s at
+  tt and 173 to 140 s at ss_hot; THD reads 0.04 dB (tt) and 0.10 dB
+  (ss_hot) higher.
+
+- After the three, ``.ci/run`` of commit f7c607f took 30 min 10 s and
+  190 CPU minutes, with the THD bench at 64 CPU minutes.
+- The DAC bench's 64 code runs, of which only the settled end is read, at
+  a 2 ns step ceiling instead of 0.5 ns: 87 to 46 s at tt and 72 to 67 s at
+  ss_hot. The code errors move by under 0.001 LSB (0.00013 to 0.00069 LSB
+  at tt, 0.0072 to 0.0075 LSB at ss_hot) and the time constant not at all.
+
+CLK starting at 400 instead of 600 ns saved nothing measurable, and a 1 ns
+ceiling on the power-down and offset benches saved little (0 to 15 %), so
+neither was taken. The core's two faults are built without ``make -B``,
+as the others are, so that they rebuild the core alone.
