@@ -69,13 +69,20 @@ test:
 	$(PYTHON) -m pytest tests -q
 
 # Every configuration in signoff/ is run whole; only SIGNOFF PASS signs off.
+# The macro's run fills every core by itself; the drawn blocks' runs are
+# mostly single-threaded DRC and LVS, so they run side by side after it,
+# each one's output kept together.
+BLOCK_CONFIGS := $(filter-out signoff/nyash.toml %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff: netlist layout
-	@status=0; for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue;; esac; \
-	    echo "== signoff run $$config"; \
-	    signoff run $$config || status=1; \
-	done; \
+	@status=0; echo "== signoff run signoff/nyash.toml"; \
+	signoff run signoff/nyash.toml || status=1; \
+	$(MAKE) --no-print-directory -k -j $(words $(BLOCK_CONFIGS)) -O \
+	    $(BLOCK_CONFIGS:signoff/%.toml=signoff-run-%) || status=1; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+signoff-run-%:
+	@echo "== signoff run signoff/$*.toml"; signoff run signoff/$*.toml
 
 check: test signoff
 
@@ -116,11 +123,12 @@ endef
 CROSSINGS := ss_cold_lo,ff_hot_hi,sf_hot,fs_cold,fs_hot_hi
 CROSSING_BENCHES := driver trimdac pm function settle thd powerdown
 
-# 30 samples at tt and at the two hot corners, one record each
-thd-mismatch: netlist layout
-	$(call record,thd_mismatch_fs_hot,benches/thd_mismatch.toml,thd,--corner fs_hot --samples 30,thd-mismatch)
-	$(call record,thd_mismatch_ff_hot,benches/thd_mismatch.toml,thd,--corner ff_hot --samples 30,thd-mismatch)
-	$(call record,thd_mismatch_tt,benches/thd_mismatch.toml,thd,--corner tt --samples 30,thd-mismatch)
+# 30 samples at tt and at the two hot corners, one record each; one corner
+# alone is make thd-mismatch-fs_hot and so on
+thd-mismatch: thd-mismatch-fs_hot thd-mismatch-ff_hot thd-mismatch-tt
+
+thd-mismatch-%: netlist layout
+	$(call record,thd_mismatch_$*,benches/thd_mismatch.toml,thd,--corner $* --samples 30,thd-mismatch-$*)
 
 # Static bow at fs_hot with mismatch in one device group at a time
 mismatch-split: netlist layout
