@@ -49,8 +49,10 @@ tails' drain voltage through a replica input device gated by VREF, so the
 tail current keeps its ratio to the bleeders, and DB stays within 5 mV of
 DA, at every corner. The bias lines that feed the bleeders (NB) and the
 output source (PL) are filtered, because each is copied 3.5 to 6 times into
-the signal path. The sampling core (switches, capacitors, charge-cancelling dummies,
-pairs, tails and degeneration) is drawn in common centroid.
+the signal path. Every block is drawn in Magic (section 9): the sampling
+core (switches, capacitors, charge-cancelling dummies, pairs, tails and
+degeneration) in common centroid, and the amplifier, bias cell, switch
+driver and trim DAC with their matched devices interleaved.
 
 2. Pins
 =======
@@ -157,13 +159,18 @@ sign-off combine them as listed in section 4.1.
 ------------------
 
 Each figure below names the run that made it and its view. "Extracted"
-is the macro with the drawn core extracted by Magic (capacitance only,
-parallel fingers merged) and the other blocks as schematics. "Model" is
-the Python model of section 7, whose parameters come from block runs on the
-same extracted macro at the same corner. Runs P and R, and run M at tt,
-were made on the design before the power-down devices were added (commit
-99a2145); S, K, X and run M at fs_hot and ff_hot on the design as built.
-The runs are these.
+is the macro with all five drawn blocks extracted by Magic (capacitance
+only; parallel fingers and resistor bodies merged, and the trim DAC's
+couplings under 1 fF split to VSS) and joined by the SPICE top level, so
+the wiring between the blocks is not yet included. "Block alone" is a
+block's own configuration on Magic's extraction with every finger. "Model"
+is the Python model of section 7, whose parameters come from block runs on
+the same extracted macro at the same corner. Runs M, P, X and R were made
+on earlier views and not rerun with every block extracted: M at fs_hot and
+ff_hot and X on commit cd2f29e, with the circuit as built, the core
+extracted and the other blocks as schematics; P, R and M at tt on the
+design before the power-down devices were added (commit 99a2145). The runs
+are these.
 
 .. list-table::
    :header-rows: 1
@@ -173,16 +180,13 @@ The runs are these.
      - Command
      - Conditions
    * - S
-     - ``make signoff`` (``signoff run signoff/nyash.toml``) in CI's
-       ``.ci/run``, fresh clone of commit 3315cd2
+     - ``make signoff`` (``signoff run`` of every configuration in
+       ``signoff/``) in CI's ``.ci/run``, fresh clone of commit 0cbb98c
      - tt (1.8 V, 27 C); ss_cold (1.62 V, 0 C); ss_hot (1.62 V, 105 C);
        ff_hot (1.98 V, 105 C); fs_hot (1.62 V, 105 C); res and cap high
        at ss, low at ff and fs
-   * - K
-     - ``signoff run signoff/nyash_core.toml``, as in CI
-     - the core alone, Magic's extraction with every finger, same corners
    * - M
-     - ``make thd-mismatch``
+     - ``make thd-mismatch`` (one corner: ``make thd-mismatch-fs_hot``)
      - 30 mismatch samples at tt, fs_hot and ff_hot
    * - P
      - ``make mismatch-split``
@@ -218,8 +222,8 @@ periodic noise analysis.
      - Status
    * - Held error over the input range, 40 ns into hold
      - 15 mV
-     - 2.67 mV
-     - 4.19 mV (ff_hot)
+     - 2.97 mV
+     - 4.53 mV (ff_hot)
      - extracted
      - S
      - met
@@ -246,64 +250,64 @@ periodic noise analysis.
      - met
    * - Held-sample THD, 4.84 MHz full scale
      - -60 dBc
-     - -69.9 dBc
-     - -62.6 dBc (ss_hot)
+     - -69.8 dBc
+     - -62.4 dBc (ss_hot)
      - extracted
      - S
      - met
    * - Held-sample THD, 8 mismatch samples at tt and fs_hot (own)
      - -60 dBc
-     - -70.1 to -66.9 dBc
+     - -69.8 to -66.7 dBc
      - -61.5 dBc (fs_hot)
      - extracted
      - S
      - met
-   * - Held-sample THD, 30 mismatch samples at tt, fs_hot and ff_hot
+   * - Held-sample THD, 30 mismatch samples at fs_hot
      - -60 dBc
-     - -69.7 to -64.5 dBc
+     -
      - -59.7 dBc (fs_hot, 1 of 30)
-     - extracted
+     - earlier view
      - M
      - missed
    * - Settling 40 ns after hold, late full-scale step
      - 0.25 mV
-     - 0.006 mV
-     - 0.025 mV (ff_hot)
+     - 0.002 mV
+     - 0.042 mV (ss_hot)
      - extracted
      - S
      - met
    * - VTRIM deviation at the read (own)
      - 0.05 mV
-     - 0.003 mV
-     - 0.019 mV (ss_hot)
+     - 0.004 mV
+     - 0.027 mV (ss_hot)
      - extracted
      - S
      - met
    * - Offset before trim, mean +/- 3 sigma, 30 samples
      - +/-15 mV
-     - -7.61 to 4.03 mV
+     - -7.36 to 3.25 mV
      -
      - extracted
      - S
      - met
    * - Offset after trim, 1.62 to 1.98 V and 0 to 105 C, 20 samples
      - 1.5 mV
-     - 0.886 mV worst
+     - 0.908 mV worst
      -
      - extracted
      - S
      - met
    * - Phase margin in track, 2 pF
      - 60 deg
-     - 74.2 deg
-     - 64.1 deg (fs_hot)
+     - 74.4 deg
+     - 64.7 deg (fs_hot)
      - extracted
      - S
      - met
    * - Phase margin in hold, 2 pF
      - 60 deg
-     - 75.2 deg
-     - 66.1 deg (ff_hot)
+     - 75.3 deg
+     - 66.7 deg (ff_hot)
      - extracted
      - S
      - met
@@ -316,37 +320,16 @@ periodic noise analysis.
      - met
    * - kT/C noise of both samples at 105 C (estimate)
      - 100 uV
-     - 78.7 uV
-     - 83.2 uV (fs_hot)
+     - 78.5 uV
+     - 83.0 uV (fs_hot)
      - extracted
      - S
      - met
    * - Output noise in hold, 100 kHz to 10 GHz (own, estimate)
      - 250 uV
-     - 212 uV
-     - 239 uV (ff_hot)
+     - 204 uV
+     - 229 uV (ff_hot)
      - extracted
-     - S
-     - met
-   * - Core hold coupling, H1 - H2 per VIN (own)
-     - -60 dB
-     - -90.5 dB
-     - -88.0 dB (fs_hot)
-     - extracted
-     - K
-     - met
-   * - Model against transistor feedthrough
-     - 2 dB
-     - 0.283 dB
-     - 0.796 dB (ss_cold)
-     - model
-     - S
-     - met
-   * - Model feedthrough, cancellation target (own)
-     - -80 dB
-     - -90.8 dB
-     - -88.1 dB (fs_hot)
-     - model
      - S
      - met
    * - Power-down supply current, IBIAS not counted (own)
@@ -359,37 +342,62 @@ periodic noise analysis.
    * - Wake time, PD fall to a settled sample (own)
      - 1 us
      - 0.12 us
-     - 0.22 us (fs_hot)
+     - 0.22 us (ss_cold)
      - extracted
+     - S
+     - met
+   * - Core hold coupling, H1 - H2 per VIN (own)
+     - -60 dB
+     - -90.5 dB
+     - -88.0 dB (fs_hot)
+     - block alone
+     - S
+     - met
+   * - Model against transistor feedthrough
+     - 2 dB
+     - 0.295 dB
+     - 0.802 dB (ss_cold)
+     - model
+     - S
+     - met
+   * - Model feedthrough, cancellation target (own)
+     - -80 dB
+     - -90.8 dB
+     - -88.2 dB (fs_hot)
+     - model
      - S
      - met
    * - Model SNDR, 4.84 MHz full scale, stretch goal
      - 58 dB
-     - 56.1 dB
-     - 54.6 dB (fs_hot)
+     - 56.4 dB
+     - 54.8 dB (fs_hot)
      - model
      - S
      - missed
 
+
 The output noise is split by ``benches/hold_noise.sp`` into the groups of
 the budget. At tt in run S the input devices, tails and degeneration give
-111 uV, the loads at DA and DB 117 uV, the second stage with its
-compensation 117 uV, the bias lines 64 uV and the trim DAC 33 uV
-(``make noise-split`` records every corner). The model's SNDR is set by
-that noise, the kT/C noise and the distortion, and stays about 2 dB short
-of the 58 dB stretch goal (section 7.2). At the crossings of run X every row
-above is met, with the worst THD -63.8 dBc at ss with res and cap low,
+107 uV, the loads at DA and DB 96 uV, the second stage with its
+compensation 126 uV, the bias lines 63 uV and the trim DAC 31 uV. The
+model's SNDR is set by that noise, the kT/C noise and the distortion, and
+stays about 2 dB short of the 58 dB stretch goal (section 7.2). Run X, on
+the earlier view with the core alone extracted, met every row above at the
+crossings, with the worst THD -63.8 dBc at ss with res and cap low,
 settling 0.029 mV at sf, phase margin 66.0 deg at ss with res and cap low,
 a VTRIM deviation of 0.017 mV, a power-down current of 2.24 uA at fs with
-1.98 V and 105 C, a wake time of 0.22 us and a core coupling of -88.2 dB. The bleeder
-units keep at least 224 mV of drain-source voltage at ss_hot, where the
-unit needs about 0.13 V.
+1.98 V and 105 C, a wake time of 0.22 us and a core coupling of -88.2 dB;
+it was not rerun with every block extracted. The 30-sample THD row comes
+from run M on that earlier view as well (section 4.4).
 
-4.3 Own rows of the switch driver and DAC
------------------------------------------
+4.3 Own rows of the switch driver and DAC, and the block rows
+--------------------------------------------------------------
 
 The driver and DAC rows below hold the timing and trim assumptions of the
-other figures at every corner of run S, on the schematic of those blocks.
+other figures at every corner of run S, on the extracted macro. The
+driver's drawn delay chains carry about 2.9 fF a node, which lengthens the
+hold gaps from 1.70 and 1.93 ns (schematic driver) to 2.44 and 2.89 ns at
+the fast cold crossing.
 
 .. list-table::
    :header-rows: 1
@@ -401,28 +409,93 @@ other figures at every corner of run S, on the schematic of those blocks.
      - Corner
    * - HOLD rise after the TRK fall
      - 0.5 ns min
-     - 1.70 ns
+     - 2.44 ns
      - ff_hot at 0 C
    * - TRK rise after the HOLD fall
      - 0.5 ns min
-     - 1.93 ns
+     - 2.89 ns
      - ff_hot at 0 C
    * - TRK fall, 10 to 90 %, at S1 and S2
      - 50 ps
-     - 26.1 ps
+     - 29.3 ps
      - ss_hot
    * - TRK to TRK_B crossing
      - 50 ps
-     - 9.3 ps
+     - 12.0 ps
      - ss_cold
    * - DAC time constant
      - 6 ns
-     - 4.84 ns
+     - 5.30 ns
      - ss_hot
    * - Switch-driver supply current
      - 50 uA
-     - 17.0 uA
+     - 21.0 uA
      - ff_hot
+
+Each drawn block has one row of its own, judged in its own configuration
+on Magic's extraction with every finger, with a bench that loads it as the
+macro does (run S). The amplifier closes the follower loop with kit devices
+the size of the core's pairs and tails, the bias cell drives the core's
+tails, the bleeders and the output source, the driver drives the switch
+gates, and the DAC steps through its 64 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 10 9 9 9 9 9 9
+
+   * - Block row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - fs_hot
+     - Unit
+   * - Amplifier loop phase margin, follower with the core's pairs, 2 pF
+     - 60 min
+     - 74.5
+     - 80.4
+     - 77.2
+     - 66.2
+     - 65.0
+     - deg
+   * - Bias lines PB, NB, PL within 1 mV after PD falls
+     - 500 max
+     - 308
+     - 312
+     - 362
+     - 323
+     - 323
+     - ns
+   * - Driver TRK fall at the switch gates, 10 to 90 %
+     - 50 max
+     - 33.0
+     - 35.9
+     - 37.6
+     - 34.4
+     - 37.9
+     - ps
+   * - DAC error against the line through its pins, 64 codes
+     - 0.25 max
+     - 0.0007
+     - 0.0007
+     - 0.0076
+     - 0.0057
+     - 0.0057
+     - LSB
+   * - Core hold coupling, H1 - H2 per VIN
+     - -60 max
+     - -90.5
+     - -91.5
+     - -91.5
+     - -89.9
+     - -88.0
+     - dB
+
+The driver alone reads a slower TRK fall than the macro's function bench
+(33.0 against 22.2 ps at tt). Its bench loads each output with kit devices
+the size of the switch gates and an estimated 30 fF for the route to the
+core, which is not drawn yet.
 
 4.4 Distortion with mismatch
 ----------------------------
@@ -431,9 +504,11 @@ The held-sample THD with mismatch is set by a second harmonic that the
 amplifier's mismatch current adds to the front end's. The table gives, per
 corner, the THD without mismatch and of the held difference H1 - H2 (run
 S), the 30 mismatch samples of run M and DB - DA at a mid-scale input in
-track (run S, function bench). One sample of 30 at fs_hot misses the
-limit. The 8-sample row ``thd_mismatch`` of run S gives -70.1 to -66.9 dBc
-at tt and -63.6 to -61.5 dBc at fs_hot.
+track (run S, function bench). Run M was made on an earlier view, with
+the core alone extracted, and was not rerun with every block extracted;
+one of its 30 samples at fs_hot misses the limit. The 8-sample row
+``thd_mismatch`` of run S gives -69.8 to -66.7 dBc at tt and -63.7 to
+-61.5 dBc at fs_hot.
 
 .. list-table::
    :header-rows: 1
@@ -446,38 +521,40 @@ at tt and -63.6 to -61.5 dBc at fs_hot.
      - Over -60 dBc
      - DB - DA (S)
    * - tt
-     - -69.9 dBc
-     - -70.6 dBc
+     - -69.8 dBc
+     - -70.4 dBc
      - -69.7 to -64.5 dBc / 1.43 dB (before power-down)
      - 0 of 30
-     - -1.44 mV
+     - -0.85 mV
    * - ss_cold
-     - -63.6 dBc
-     - -63.3 dBc
+     - -63.7 dBc
+     - -63.4 dBc
      - not run
      -
-     - +0.51 mV
+     - +1.11 mV
    * - ss_hot
+     - -62.4 dBc
      - -62.6 dBc
-     - -62.8 dBc
      - not run
      -
-     - -3.00 mV
+     - -2.43 mV
    * - ff_hot
-     - -65.9 dBc
+     - -65.7 dBc
      - -66.2 dBc
      - -70.7 to -61.0 dBc / 2.39 dB
      - 0 of 30
-     - -4.35 mV
+     - -3.76 mV
    * - fs_hot
-     - -63.2 dBc
+     - -63.1 dBc
      - -63.6 dBc
      - -63.8 to -59.7 dBc / 0.88 dB
      - 1 of 30
-     - -1.61 mV
+     - -1.02 mV
 
-Sample 16 is the worst at fs_hot and ff_hot: -59.75 dBc at fs_hot, against
--61.19 dBc before the power-down devices were added. Those devices shift
+In run M sample 16 is the worst at fs_hot and ff_hot: -59.75 dBc at
+fs_hot, against -61.19 dBc before the power-down devices were added. The
+kit draws each device's mismatch in netlist order, so the extracted blocks
+give every sample new draws as well. Those devices shift
 the kit's mismatch draws of the bias cell and the blocks after it, and
 outside CI, at fs_hot with the same seeds, sample 16 gives -59.91 dBc
 without the bias cell's copy switches and -60.87 dBc without them and
@@ -524,34 +601,37 @@ same time, and the first error is that of the first sample after PD falls.
      - 0.019 uA
      - 0.003 mV
      - 0.12 us
-     - 0.16 mV
+     - 0.03 mV
    * - ss_cold
      - 0.019 uA
      - 0.000 mV
-     - 0.12 us
-     - 0.18 mV
+     - 0.22 us
+     - 0.28 mV
    * - ss_hot
-     - 0.045 uA
-     - 0.09 mV
-     - 0.12 us
+     - 0.046 uA
      - 0.10 mV
+     - 0.12 us
+     - 0.13 mV
    * - ff_hot
      - 0.76 uA
-     - 1.9 mV
+     - 1.8 mV
      - 0.22 us
-     - 0.42 mV
+     - 0.27 mV
    * - fs_hot
      - 2.05 uA
-     - 7.3 mV
+     - 7.0 mV
      - 0.22 us
-     - 0.45 mV
+     - 0.27 mV
 
 At the hot corners almost all of the current is the leakage of the output
 source ML (pfet_01v8_lvt, 270/1) into the pull-down on VOUT, which also
 sets VOUT there: 2.02 uA at fs_hot in an operating point of the power-down
-deck with PD held high, run once outside CI on the netlists of run S. At
-fs with 1.98 V and 105 C (run X) the current is 2.24 uA. The 1 uA limit
-holds at tt and the 5 uA limit at every corner. HOLD stays under 6 uV
+deck with PD held high, run once outside CI with the core extracted and
+the other blocks as schematics. At fs with 1.98 V and 105 C (run X, same
+view) the current is 2.24 uA. With every block extracted the first sample
+after the wake misses the 0.25 mV band by 0.03 mV at ss_cold, so the wake
+time there is the second sample's. The 1 uA limit
+holds at tt and the 5 uA limit at every corner. HOLD stays under 30 uV
 in power-down at every corner.
 
 5. Timing and modes
@@ -833,19 +913,100 @@ transistors' from 1 to 10 MHz at tt, 0.85 dB at 15 MHz and 2.6 dB at
 9. Layout
 =========
 
-The core (nyash_core) is drawn by ``layout/nyash_core.tcl`` in Magic and
-measures 245.2 x 106.7 um. CH1 and CH2 are four 13.5 x 13.5 um MIM units
-each in an ABBA / BAAB array. S1 and S3 mirror each other about the axis of
-the array, with S2 on it, so that the VIN routes to H1 and H2 are equal, and
-the four input devices form a common-centroid quad in one n-well with
-their tails interleaved. Dummies close every row, and grounded metal shields
-the hold nodes and VTRIM from the VIN and clock routes. Run K gives zero DRC
-errors and an LVS match. In the extraction VIN couples 4.41 fF onto H1 and
-4.42 fF onto H2, and H1 and H2 carry 182.4 and 182.8 fF of wiring. The
-input devices are 160/1 um and the degeneration resistors 1.41/3 um. The
-other blocks are not drawn yet.
+Every leaf block is drawn by its own Magic script in ``layout/``, which
+places the kit's devices and wires them by hand, with a small file of
+shared drawing procedures (``layout/common.tcl``). ``make layout`` writes
+each block's GDS and merged extraction into ``build/``. Each block has its
+own configuration in ``signoff/`` (kind analog) with DRC, LVS, extraction
+and one row on the block alone; every one gives zero DRC errors and an LVS
+match in run S. The blocks are not yet assembled into one macro layout, so
+the rows of section 4 see each block's own wiring and not the wiring
+between blocks. The sizes are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 14 50
+
+   * - Block
+     - Size (um)
+     - Area (um2)
+     - Drawn as
+   * - nyash_core
+     - 245.2 x 106.7
+     - 26 165
+     - switches, hold capacitors, input pairs, tails and degeneration in
+       common centroid
+   * - nyash_amp
+     - 152.5 x 70.8
+     - 10 800
+     - mirror and bleeder loads in halves A1 B1 B2 A2 with end dummies,
+       bleeder resistors interleaved, MO across the block, RZ and CC beside
+       the DB drop
+   * - nyash_bias
+     - 121.9 x 148.0
+     - 18 044
+     - PMOS mirror units of four fingers in two interleaved rows, switches
+       and replica in one row, NMOS sinks A B B A, bleeders A B B A between
+       dummy bodies, CNB and CPL beside them
+   * - nyash_driver
+     - 64.4 x 28.1
+     - 1 808
+     - NMOS and PMOS rows about one track channel, delay chains in compact
+       columns, TRK and TRK_B side by side on metal4 at the core edge
+   * - nyash_trimdac
+     - 404.4 x 116.2
+     - 46 998
+     - one row of 66 string segments (two dummies), each turned so that
+       its two bodies stack across the row, the six-level tree below it and
+       C1 at the bottom edge under VTRIM
+   * - total
+     -
+     - 103 815
+     -
+
+The core's CH1 and CH2 are four 13.5 x 13.5 um MIM units each in an
+ABBA / BAAB array. S1 and S3 mirror each other about the axis of the array,
+with S2 on it, so that the VIN routes to H1 and H2 are equal, and the four
+input devices form a common-centroid quad in one n-well with their tails
+interleaved. Dummies close every row, and grounded metal shields the hold
+nodes and VTRIM from the VIN and clock routes. In the extraction VIN
+couples 4.41 fF onto H1 and 4.42 fF onto H2, and H1 and H2 carry 182.4 and
+182.8 fF of wiring.
+
+In the amplifier the DA, DB and NB tracks run between the mirror and
+bleeder rows and end at the edge that faces the core; VOUT is one metal3
+column from ML's drains through MO's drain strap to CC's bottom plate. The
+kit's MIM generator stops at 30 um, so CC (38 um) is drawn with its limits
+raised and the bias filters CNB (32 um) and CPL (39 um) are painted from
+their layers. The driver's extraction loads TRK with 21.7 fF and TRK_B with
+14.6 fF inside the cell, most of it in MNTRK's own diffusion, and its delay
+chains with about 2.9 fF a node, which lengthens the hold gaps of
+section 4.3. In the DAC every junction of the string is drawn alike, the
+end dummies tie both ends to TRIM_LO and TRIM_HI, and VTRIM leaves the two
+level-6 switches on a 6 um strap to C1, with about 1.1 fF to TRIM5 and its
+complement.
 
 .. figure:: nyash_core_layout.png
 
    The core as drawn. Made by ``doc/layout_views.py`` from
    ``build/nyash_core.gds``.
+
+.. figure:: nyash_amp_layout.png
+
+   The amplifier as drawn. Made by ``doc/layout_views.py`` from
+   ``build/nyash_amp.gds``.
+
+.. figure:: nyash_bias_layout.png
+
+   The bias cell as drawn. Made by ``doc/layout_views.py`` from
+   ``build/nyash_bias.gds``.
+
+.. figure:: nyash_driver_layout.png
+
+   The switch driver as drawn. Made by ``doc/layout_views.py`` from
+   ``build/nyash_driver.gds``.
+
+.. figure:: nyash_trimdac_layout.png
+
+   The trim DAC as drawn. Made by ``doc/layout_views.py`` from
+   ``build/nyash_trimdac.gds``.

@@ -856,7 +856,19 @@ at tt beside the one before:
   ss_hot. The code errors move by under 0.001 LSB (0.00013 to 0.00069 LSB
   at tt, 0.0072 to 0.0075 LSB at ss_hot) and the time constant not at all.
 
-CLK starting at 400 instead of 600 ns saved nothing measurable, and a 1 ns
+- After the four, ``.ci/run`` of commit 0cbb98c took 33 min 22 s (204.5
+  user CPU minutes); every bench ran 10 to 15 % slower than in the run
+  before, so the machine's spread is about as large as the last step.
+- The block configurations, mostly single-threaded DRC and LVS, run side
+  by side after the macro's instead of one after another: 2 min 16 s
+  against about 6 minutes.
+- ``.ci/run`` of commit f175d40 then took 30 min 59 s and 205 CPU minutes
+  (spec items 22.3 minutes, faults 4.8), about a minute over 30 minutes and
+  at the 200 CPU minutes. The miss stands in ``signoff/pending``.
+
+A 2 ns ceiling on the THD bench gave no further saving (its step is set
+by the clock edges), CLK starting at 400 instead of 600 ns saved nothing
+measurable, and a 1 ns
 ceiling on the power-down and offset benches saved little (0 to 15 %), so
 neither was taken. The core's two faults are built without ``make -B``,
 as the others are, so that they rebuild the core alone.

@@ -35,56 +35,83 @@ edge at the bottom of the range. The tail bias reference sees the tails'
 drain voltage through a replica input device gated by VREF, so the
 mirror's share of the current, and with it DB against DA, holds over the
 corners. Half-size dummies on TRK_B take back the switch charge so
-that both hold nodes sit at the sampled level. The
-sampling core (switches, capacitors, dummies, pairs, tails and resistors) is
-drawn in Magic in common centroid; every figure of the macro below is
-simulated with that core extracted (capacitance only, parallel fingers
-merged by `nyash/merge.py`) and the other blocks as schematics.
+that both hold nodes sit at the sampled level.
+
+Every leaf block is drawn in Magic: the sampling core (switches,
+capacitors, dummies, pairs, tails and resistors) in common centroid, the
+amplifier, the bias cell, the switch driver and the trim DAC. Every figure
+of the macro below is simulated with all five blocks extracted
+(capacitance only) and joined by the SPICE top level, so the wiring inside
+each block is seen and the wiring between blocks is not yet drawn.
+`nyash/merge.py` merges parallel fingers and resistor bodies of each
+extraction, and splits the trim DAC's couplings under 1 fF to VSS, because
+its nets are static while the macro runs.
 
 ## 1. Results
 
 The figures below come from one `signoff run signoff/nyash.toml` (through
-`make setup check` in `.ci/run`, fresh clone of commit 3315cd2) at the five
+`make setup check` in `.ci/run`, fresh clone of commit f175d40) at the five
 locked corners (tt; ss at 1.62 V, 0 and 105 C; ff at 1.98 V, 105 C; fs at
-1.62 V, 105 C), and the core's own row from
-`signoff run signoff/nyash_core.toml` on Magic's extraction. Noise is an
-estimate from `.noise`, because ngspice has no periodic noise analysis. The
-table gives the typical figure, the worst over the corners, the limit and
-the view: "core extracted" means the macro with the drawn core extracted and
-the other blocks as schematics (sign-off labels these rows "on the
-schematic", because some blocks are schematics), and "model" the Python
-model with its parameters from block runs on that macro at the same corner.
-Rows marked own are the project's. `doc/datasheet.rst` gives every figure
-with its run.
+1.62 V, 105 C), and the block rows from each block's own configuration in
+the same run. Noise is an estimate from `.noise`, because ngspice has no
+periodic noise analysis. The table gives the typical figure, the worst over
+the corners, the limit and the view: "blocks extracted" means the macro
+with all five drawn blocks extracted and joined by the SPICE top level
+(sign-off prints "configured netlists"), "block alone" a block's own
+configuration on Magic's extraction with every finger, and "model" the
+Python model with its parameters from block runs on the extracted macro at
+the same corner. Rows marked own are the project's. `doc/datasheet.rst`
+gives every figure with its run.
 
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
-| Held error over the input range | 2.67 mV | 4.19 mV (ff_hot) | 15 mV | met | core extracted |
-| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.8 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | core extracted |
-| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | core extracted |
-| Held-sample THD, 4.84 MHz | -69.9 dBc | -62.6 dBc (ss_hot) | -60 dBc | met | core extracted |
-| Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -70.1 to -66.9 dBc | -61.5 dBc (fs_hot) | -60 dBc | met | core extracted |
-| Held-sample THD, 30 mismatch samples at fs_hot (`make thd-mismatch`) | | -59.7 dBc (1 of 30) | -60 dBc | missed | core extracted |
-| Settling 40 ns after hold | 0.006 mV | 0.025 mV (ff_hot) | 0.25 mV | met | core extracted |
-| Offset before trim, mean ± 3 sigma (30 samples) | -7.61 to 4.03 mV |  | ±15 mV | met | core extracted |
-| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.886 mV worst |  | 1.5 mV | met | core extracted |
-| Phase margin, track / hold | 74.2 / 75.2 deg | 64.1 (fs_hot) / 66.1 deg (ff_hot) | 60 deg | met | core extracted |
-| Power | 3.21 mW |  | 3.6 mW | met | core extracted |
-| kT/C noise at 105 C (estimate from .noise) | 78.7 uV | 83.2 uV (fs_hot) | 100 uV | met | core extracted |
-| Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 212 uV | 239 uV (ff_hot) | 250 uV | met | core extracted |
-| VTRIM deviation at the read (own) | 0.003 mV | 0.019 mV (ss_hot) | 0.05 mV | met | core extracted |
-| Power-down supply current, IBIAS not counted (own) | 0.019 uA | 2.05 uA (fs_hot) | 1 uA at tt, 5 uA | met | core extracted |
-| Wake time, PD fall to a settled sample (own) | 0.12 us | 0.22 us (ff_hot, fs_hot) | 1 us | met | core extracted |
-| Core hold coupling, H1 - H2 (own, core alone) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | extracted, every finger |
-| Model against transistor feedthrough | 0.283 dB | 0.796 dB (ss_cold) | 2 dB | met | model |
-| Model feedthrough, cancellation target (own) | -90.8 dB | -88.1 dB (fs_hot) | -80 dB | met | model |
-| Model SNDR, 4.84 MHz full scale (stretch) | 56.1 dB | 54.6 dB (fs_hot) | 58 dB | missed | model |
+| Held error over the input range | 2.97 mV | 4.53 mV (ff_hot) | 15 mV | met | blocks extracted |
+| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.8 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | blocks extracted |
+| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | blocks extracted |
+| Held-sample THD, 4.84 MHz | -69.8 dBc | -62.4 dBc (ss_hot) | -60 dBc | met | blocks extracted |
+| Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -69.8 to -66.7 dBc | -61.5 dBc (fs_hot) | -60 dBc | met | blocks extracted |
+| Held-sample THD, 30 mismatch samples at fs_hot (`make thd-mismatch`) | | -59.7 dBc (1 of 30) | -60 dBc | missed | core extracted, other blocks schematic (commit cd2f29e) |
+| Settling 40 ns after hold | 0.002 mV | 0.042 mV (ss_hot) | 0.25 mV | met | blocks extracted |
+| Offset before trim, mean ± 3 sigma (30 samples) | -7.36 to 3.25 mV |  | ±15 mV | met | blocks extracted |
+| Offset after trim, 1.62 to 1.98 V, 0 to 105 C (20 samples) | 0.908 mV worst |  | 1.5 mV | met | blocks extracted |
+| Phase margin, track / hold | 74.4 / 75.3 deg | 64.7 (fs_hot) / 66.7 deg (ff_hot) | 60 deg | met | blocks extracted |
+| Power | 3.21 mW |  | 3.6 mW | met | blocks extracted |
+| kT/C noise at 105 C (estimate from .noise) | 78.5 uV | 83.0 uV (fs_hot) | 100 uV | met | blocks extracted |
+| Output noise in hold, 100 kHz to 10 GHz (own, estimate from .noise) | 204 uV | 229 uV (ff_hot) | 250 uV | met | blocks extracted |
+| VTRIM deviation at the read (own) | 0.004 mV | 0.027 mV (ss_hot) | 0.05 mV | met | blocks extracted |
+| Hold gaps, HOLD after TRK / TRK after HOLD (own) | 3.50 / 4.24 ns | 2.44 / 2.89 ns (ff_hot, 0 C) | 0.5 ns | met | blocks extracted |
+| TRK fall at the switches / TRK to TRK_B crossing (own) | 22.2 / 9.0 ps | 29.3 (ss_hot) / 12.0 ps (ss_cold) | 50 ps | met | blocks extracted |
+| DAC time constant (own) | 3.98 ns | 5.30 ns (ss_hot) | 6 ns | met | blocks extracted |
+| Power-down supply current, IBIAS not counted (own) | 0.019 uA | 2.05 uA (fs_hot) | 1 uA at tt, 5 uA | met | blocks extracted |
+| Wake time, PD fall to a settled sample (own) | 0.12 us | 0.22 us (ss_cold, ff_hot, fs_hot) | 1 us | met | blocks extracted |
+| Core hold coupling, H1 - H2 (own) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | core alone |
+| Amplifier phase margin with the core's pairs (own) | 74.5 deg | 65.0 deg (fs_hot) | 60 deg | met | amplifier alone |
+| Bias lines within 1 mV after PD falls (own) | 308 ns | 362 ns (ss_hot) | 500 ns | met | bias cell alone |
+| Driver TRK fall at the switch gates (own) | 33.0 ps | 37.9 ps (fs_hot) | 50 ps | met | driver alone |
+| DAC error over the 64 codes (own) | 0.0007 LSB | 0.0076 LSB (ss_hot) | 0.25 LSB | met | trim DAC alone |
+| Model against transistor feedthrough | 0.295 dB | 0.802 dB (ss_cold) | 2 dB | met | model |
+| Model feedthrough, cancellation target (own) | -90.8 dB | -88.2 dB (fs_hot) | -80 dB | met | model |
+| Model SNDR, 4.84 MHz full scale (stretch) | 56.4 dB | 54.8 dB (fs_hot) | 58 dB | missed | model |
+
+Each block is drawn by its own Magic script and passes DRC with zero errors
+and LVS in its own configuration. The areas are these:
+
+| Block | Size | Area |
+|---|---|---|
+| nyash_core | 245.2 x 106.7 um | 26 165 um2 |
+| nyash_amp | 152.5 x 70.8 um | 10 800 um2 |
+| nyash_bias | 121.9 x 148.0 um | 18 044 um2 |
+| nyash_driver | 64.4 x 28.1 um | 1 808 um2 |
+| nyash_trimdac | 404.4 x 116.2 um | 46 998 um2 |
+| total of the blocks | | 103 815 um2 |
 
 Every row of the specification and every own row is met at the five
-corners. `signoff/pending`, which CI prints, lists the parts of the plan
-that are not built yet (the drawing of the amplifier, bias cell, driver and
-trim DAC, and of the assembled macro) and the one mismatch sample of the
-30-sample record at fs_hot that misses the THD limit (section 1.2).
+corners, with every block extracted. `signoff/pending`, which CI prints,
+lists what is not built yet (the assembled macro with its LEF, and a
+planted layout fault inside the amplifier, for which no slip was found
+that passes DRC and LVS and moves a locked row; `doc/failures.rst` 8.7),
+the 30-sample THD record at fs_hot (section 1.2) and the CI time, about a
+minute over 30 minutes (section 4).
 
 ### 1.1 Modes
 
@@ -108,70 +135,74 @@ is within 0.25 mV of the same-phase sample before power-down. PD falls
 
 | Corner | Supply current | VOUT | Wake time | First sample's error |
 |---|---|---|---|---|
-| tt | 0.019 uA | 0.003 mV | 0.12 us | 0.16 mV |
-| ss_cold | 0.019 uA | 0.000 mV | 0.12 us | 0.18 mV |
-| ss_hot | 0.045 uA | 0.09 mV | 0.12 us | 0.10 mV |
-| ff_hot | 0.76 uA | 1.9 mV | 0.22 us | 0.42 mV |
-| fs_hot | 2.05 uA | 7.3 mV | 0.22 us | 0.45 mV |
+| tt | 0.019 uA | 0.003 mV | 0.12 us | 0.03 mV |
+| ss_cold | 0.019 uA | 0.000 mV | 0.22 us | 0.28 mV |
+| ss_hot | 0.046 uA | 0.10 mV | 0.12 us | 0.13 mV |
+| ff_hot | 0.76 uA | 1.8 mV | 0.22 us | 0.27 mV |
+| fs_hot | 2.05 uA | 7.0 mV | 0.22 us | 0.27 mV |
+
+With the blocks extracted the first sample after the wake misses the
+0.25 mV band at ss_cold by 0.03 mV, where it met it with the blocks as
+schematics (0.18 mV), so the wake time there is the second sample's.
 
 At the hot corners nearly all of it is the leakage of the output source ML
 (pfet_01v8_lvt 270/1) into the pull-down on VOUT: 2.02 uA at fs_hot in an
 operating point of the power-down deck with PD held high, run once outside
-CI on the same netlists (schematic blocks, core extracted). At fs with 1.98 V and 105 C, a crossing of
-`make crossings`, it is 2.24 uA, and the wake time is 0.22 us at worst
-over the crossings.
+CI with the blocks other than the core as schematics. At fs with 1.98 V
+and 105 C, a crossing of `make crossings` run on that earlier view (commit
+cd2f29e), it is 2.24 uA, and the wake time is 0.22 us at worst over the
+crossings.
 
 ### 1.2 Distortion with mismatch
 
 Held-sample THD with mismatch and DB - DA at a mid-scale input in track,
-per corner. THD and DB - DA come from the CI run above, the 30 samples from
-`make thd-mismatch` (seeds 1 to 30, core extracted): fs_hot and ff_hot on
-the design as built, tt on the design before the power-down devices were
-added (commit 99a2145). At fs_hot one sample of 30 misses -60 dBc.
+per corner. THD and DB - DA come from the CI run above, with every block
+extracted. The 30 samples come from `make thd-mismatch` (seeds 1 to 30) on
+an earlier view, with the core alone extracted and the other blocks as
+schematics: fs_hot and ff_hot on commit cd2f29e, which has the circuit as
+built, and tt on the design before the power-down devices were added
+(commit 99a2145). They were not rerun with every block extracted.
 
-| Corner | THD | 30 mismatch samples (sigma) | Over -60 dBc | DB - DA |
+| Corner | THD | 30 mismatch samples (sigma), earlier view | Over -60 dBc | DB - DA |
 |---|---|---|---|---|
-| tt | -69.9 dBc | -69.7 to -64.5 dBc (1.43 dB), before power-down | 0 of 30 | -1.4 mV |
-| ss_cold | -63.6 dBc | not run | | +0.5 mV |
-| ss_hot | -62.6 dBc | not run | | -3.0 mV |
-| ff_hot | -65.9 dBc | -70.7 to -61.0 dBc (2.39 dB) | 0 of 30 | -4.3 mV |
-| fs_hot | -63.2 dBc | -63.8 to -59.7 dBc (0.88 dB) | 1 of 30 | -1.6 mV |
+| tt | -69.8 dBc | -69.7 to -64.5 dBc (1.43 dB), before power-down | 0 of 30 | -0.85 mV |
+| ss_cold | -63.7 dBc | not run | | +1.11 mV |
+| ss_hot | -62.4 dBc | not run | | -2.43 mV |
+| ff_hot | -65.7 dBc | -70.7 to -61.0 dBc (2.39 dB) | 0 of 30 | -3.76 mV |
+| fs_hot | -63.1 dBc | -63.8 to -59.7 dBc (0.88 dB) | 1 of 30 | -1.02 mV |
 
-Sample 16 gives -59.75 dBc at fs_hot, the worst sample at fs_hot and at
-ff_hot in both records, where it gave -61.19 dBc before the power-down
-devices were added. The kit draws the mismatch of each device in netlist
-order, so the new devices of the amplifier and bias cell shift the draws of
-the bias cell and every block after it. Run outside CI at fs_hot with the
-same seeds, the bias cell without its two copy switches gives -59.91 dBc,
-and without the switches and without the VOUT pull-down, which restores
-the old draws of the bias cell, -60.87 dBc. So about 0.9 dB of the change
-comes from a new draw of the bias cell and about 0.3 dB from the rest of
-the change. The limit is missed at this sample, and the miss is listed in
-`signoff/pending` (`doc/failures.rst` 7.4). The eight samples of the
-thd_mismatch row in the CI run give -70.1 to -66.9 dBc at tt and -63.6 to
--61.5 dBc at fs_hot.
+In that record sample 16 gives -59.75 dBc at fs_hot, 0.25 dB over the
+limit. The kit draws the mismatch of each device in netlist order, so any
+change of the netlists, the extracted blocks included, gives each sample
+new draws: the eight samples of the thd_mismatch row in the CI run give
+-69.8 to -66.7 dBc at tt and -63.7 to -61.5 dBc at fs_hot, against -70.1
+to -66.9 and -63.6 to -61.5 dBc with the blocks as schematics. The
+30-sample miss stays listed in `signoff/pending` (`doc/failures.rst` 7.4)
+until the record is rerun.
 
 Before the amplifier and bias were changed for it, 16 samples at fs_hot
 gave -63.0 to -58.4 dBc with 2 over the limit, and DB - DA ran from
 -12.1 mV (ff_hot) to +9.3 mV (ss_cold). `make mismatch-split` gives each
 device group its mismatch alone and shows the mirror's mismatch current as
 the largest share of what is left (`doc/failures.rst` 6). DB - DA meets its
-3 mV aim at tt, ss_cold and fs_hot, is at it at ss_hot and misses it by
-1.3 mV at ff_hot, where the balance was kept for the second harmonic at
-fs_hot. The kit library that sign-off loads gives the res_high_po resistors
-and the MIM capacitors their own local mismatch, so every mismatch sample
-holds it.
+3 mV aim at tt, ss_cold, ss_hot and fs_hot and misses it by 0.8 mV at
+ff_hot, where the balance was kept for the second harmonic at fs_hot. The
+kit library that sign-off loads gives the res_high_po resistors and the
+MIM capacitors their own local mismatch, so every mismatch sample holds it.
 
-The output noise in hold is 202 to 239 uV over the corners (estimate from
-`.noise`). The model's SNDR is 54.6 to 56.1 dB, still short of the 58 dB
-stretch goal. The core passes DRC with zero errors and matches its
-schematic in LVS; VIN couples 4.41 fF onto H1 and 4.42 fF onto H2 in the
-extraction. Four planted faults are caught in CI: `circuit_rz_long`
-(settling), `circuit_s3_narrow` (a replica switch of half width, caught on
-the transistors and on the model's own feedthrough estimate),
-`fault-powerdown` (the 100 uA copy into the NB diode wired past its
-power-down switch, 101 uA asleep at tt) and `layout_s1_contacts` (the
-core's coupling row).
+The output noise in hold is 194 to 229 uV over the corners (estimate from
+`.noise`). The model's SNDR is 54.8 to 56.4 dB, still short of the 58 dB
+stretch goal. In the core's extraction VIN couples 4.41 fF onto H1 and
+4.42 fF onto H2. Four planted faults are caught in CI: `circuit_rz_long`
+(RZ drawn and netlisted at 3.5 um, settling), `circuit_s3_narrow` (a
+replica switch of half width, caught on the transistors and on the model's
+own feedthrough estimate), `fault-powerdown` (the 100 uA copy into the NB
+diode wired past its power-down switch in the schematic and the layout,
+101 uA asleep at tt) and `layout_s1_contacts` (the core's coupling row).
+The planted layout fault of the amplifier is not built: the slips tried
+either fail LVS, which compares every resistor's length and width, or add
+a few femtofarads where about 250 fF between DA and VOUT would be needed to
+move the phase margin past its limit (`doc/failures.rst` 8.7).
 
 Runs outside CI are recorded in `doc/records/` with the command that made
 them. `make noise-split` records the output noise and its split at every
@@ -186,11 +217,13 @@ row pd_current as missed at fs 1.98 V 105 C, because `signoff sim` applies
 its 1 uA, which the specification sets at tt alone, at every corner that it
 is given; the 5 uA of pd_current_corners is met there. `make model-records`
 sweeps the model's SNDR and THD over frequency and amplitude and puts the
-transistor feedthrough beside the model's from 1 to 20 MHz. The crossings
-and `make thd-mismatch` at fs_hot and ff_hot were run on the design as
-built; `make thd-mismatch` at tt, `make mismatch-split`, `make noise-split`,
-`make vtrim-attempts` and `make model-records` on the design before the
-power-down devices were added (commit 99a2145).
+transistor feedthrough beside the model's from 1 to 20 MHz. None of these
+records was rerun with every block extracted. The crossings and
+`make thd-mismatch` at fs_hot and ff_hot were run on commit cd2f29e, with
+the circuit as built, the core extracted and the other blocks as
+schematics; `make thd-mismatch` at tt, `make mismatch-split`,
+`make noise-split`, `make vtrim-attempts` and `make model-records` on the
+design before the power-down devices were added (commit 99a2145).
 
 ## 2. Getting started
 
@@ -202,13 +235,14 @@ commands do all the set-up and work on a fresh machine:
 
 | Command | What it does |
 |---|---|
-| `make setup function` | installs the Python packages, netlists the cells, draws and extracts the core, and runs the function bench at tt |
+| `make setup function` | installs the Python packages, netlists the cells, draws and extracts every block, and runs the function bench at tt |
 | `make setup check` | the same set-up, the layout, the unit tests, then `signoff run` on every configuration in `signoff/` |
 
 `make trim` runs the production trim on the typical netlists (the core
 extracted, as in sign-off) as the tester would and records the chosen code
 in `runs/trim.txt`. `make thd-mismatch` (30 mismatch samples at tt,
-fs_hot and ff_hot), `make mismatch-split` (the static second harmonic with
+fs_hot and ff_hot, or one corner with `make thd-mismatch-fs_hot` and the
+like), `make mismatch-split` (the static second harmonic with
 mismatch in one device group at a time), `make crossings`,
 `make vtrim-attempts`, `make noise-split` and `make model-records` write the
 long records in `doc/records/`, and each fails if a simulation fails.
@@ -223,35 +257,44 @@ README command that fails on a fresh clone fails CI.
 |---|---|
 | `xschem/` | leaf cells: nyash_core, nyash_amp, nyash_bias, nyash_driver, nyash_trimdac |
 | `spice/nyash_th.spice` | the macro's top level |
-| `layout/nyash_core.tcl` | the core's Magic script (`make layout` builds it into `build/`) |
+| `layout/` | one Magic script for each block and their shared drawing procedures (`common.tcl`); `make layout` builds them into `build/` |
 | `benches/` | ngspice decks, one per bench, the model's block decks in `benches/model/`, the static-bow deck of the mismatch split (`bow.sp`), the shared sources and the configurations of the long records |
-| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the hold-noise split by device group (`noise.py`), the mismatch split by device group (`split.py`), the production trim tester, the finger merge of the extraction and the record writer |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
+| `nyash/` | the Python model (`model.py`), its fits and command bench (`fit.py`, `modelbench.py`), the long model records (`sweep.py`), measurement code, sign-off post steps, the hold-noise split by device group (`noise.py`), the mismatch split by device group (`split.py`), the production trim tester, the merge of each extraction (`merge.py`) and the record writer |
+| `signoff/` | sign-off configurations (the macro in `nyash.toml`, each drawn block in its own), the locked limits and the pending list |
 | `tests/` | unit tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | the datasheet with its curves and their generators, plan review table, design failures and records of long runs |
+| `doc/` | the datasheet with its curves, the layout views and their generators, plan review table, design failures and records of long runs |
 
 ## 4. Timing and CPU
 
-`.ci/run` in a fresh clone of commit 3315cd2, with an empty HOME, nothing
-beside the clone and nothing else running on the machine, took 17 min 32 s
-of wall time and 116 CPU minutes (114.7 user, 0.9 system) on 8 cores. It
-ran `make setup function` and the 245 unit tests, and ended `SIGNOFF PASS`
-for the macro (28 of 28 spec items in 13.3 minutes, 4 of 4 faults caught in
-3.0 minutes) and for the core. The same run of commit 8cd49f2, which
-changes only schematic comments, gave the same figures in 19 min 47 s and
-130 CPU minutes. By the run folders of the first, the THD bench takes 49
-CPU minutes (21 runs), the trim 25 (20 parts), the power-down bench 7, the
-model 6, the DAC bench 4, the offset 4 and everything else 8 minutes.
+`.ci/run` in a fresh clone of commit f175d40, with an empty HOME, nothing
+beside the clone and nothing else running on the machine, took 30 min 59 s of
+wall time and 205 CPU minutes (202.7 user, 1.9 system) on 8 cores.
+It ran `make setup function` and the 260 unit tests, and ended
+`SIGNOFF PASS` for the macro (28 of 28 spec items in 22.3 minutes, 4 of
+4 faults caught in 4.8 minutes), for the core and for each of the four
+other blocks. By its run folders the THD bench takes 73 CPU minutes
+(21 runs), the trim 48 (20 parts), the model 11, the power-down
+bench 12, the DAC bench 5, the offset 6 and everything
+else 13 minutes.
 
-The transient benches run on ngspice's KLU solver. With the sparse solver
-the same design took 35 min 49 s and 250 CPU minutes (commit e175a3e,
-spec items in 29.7 minutes), over the 30 minutes that the specification
-aims at. A THD run at tt alone takes 1.6 minutes on KLU against
-2.1 minutes on the sparse solver, and in the two CI runs, with every core
-busy, a THD run took 2.3 minutes on average against 5.0 minutes. Single runs give the same figures on both solvers
-to four digits or more, except THD, which moves by 0.04 dB at tt. The noise
-benches keep the sparse solver, because KLU breaks `.noise`. The whole
-`make thd-mismatch` (90 THD runs) took about 60 minutes and
-`make model-records` about 10 minutes on 8 cores with the sparse solver.
-Sign-off spreads the corners and the samples of the mismatch rows over the
-cores.
+This is about a minute over the 30 minutes that the specification aims at
+and at its 200 CPU minutes, and it stands in `signoff/pending`. With every
+block extracted the first full sign-off took 30.5 minutes for the macro
+alone, because the extracted DAC adds about 900 coupling capacitors to
+every transient. Five steps were taken (`doc/failures.rst` 8.9): parallel
+resistor bodies merged into one instance, the DAC's couplings under 1 fF
+split to VSS (its nets are static while the macro runs), the THD bench at
+a 1 ns step ceiling (THD reads 0.04 to 0.10 dB higher), the DAC bench's code
+runs at a 2 ns ceiling, and the block configurations run side by side
+after the macro's. `.ci/run` took 31 min 52 s and 202 CPU minutes after the
+first two (commit bc0cb6c), 30 min 10 s and 190 CPU minutes after the third
+(commit f7c607f), 33 min 22 s and 204.5 user CPU minutes after the fourth
+(commit 0cbb98c) and 30 min 59 s after the fifth; the same benches take 10 to 15 %
+longer from one run to the next on this machine. With the core alone
+extracted (commit 3315cd2) it took 17 min 32 s and 116 CPU minutes.
+
+The transient benches run on ngspice's KLU solver, which runs a THD bench
+about twice as fast as the sparse solver with every core busy and gives the
+same figures to four digits or more (THD within 0.04 dB at tt). The noise
+benches keep the sparse solver, because KLU breaks `.noise`. Sign-off
+spreads the corners and the samples of the mismatch rows over the cores.
