@@ -157,7 +157,10 @@ def ground_coupling(text, below, ground):
             continue
         for net in words[1:3]:
             lumped[net] = lumped.get(net, 0.0) + value
-    end = max(index for index, line in enumerate(out) if line.lower().startswith(".ends"))
+    ends = [index for index, line in enumerate(out) if line.lower().startswith(".ends")]
+    if not ends:
+        raise MergeError("no .ends line")
+    end = ends[-1]
     added = [f"Cg{index} {net} {ground} {value:.6g}" for index, (net, value) in enumerate(lumped.items())]
     return "\n".join(out[:end] + added + out[end:]) + "\n"
 

@@ -146,12 +146,10 @@ def kit_instance(path, cells):
     scope = ""
     for depth, name in enumerate(path):
         cell = cells[scope][1].get(name, ([], None))[1]
-        if cell is None or cell in cells:
-            scope = cell or scope
-            continue
-        if cell.startswith("sky130_fd_pr__"):
-            return path[:depth + 1]
-        return path
+        if cell not in cells:
+            kit = cell is not None and cell.startswith("sky130_fd_pr__")
+            return path[:depth + 1] if kit else path
+        scope = cell
     return path
 
 

@@ -148,6 +148,7 @@ def test_suffixed_values_are_read():
     (HEAD + "C0 A B 1x5\n.ends\n", "VSS"),
     (HEAD + "C0 A B 1f\n.ends\n", "GND"),
     ("C0 A B 1f\n", "VSS"),
+    (HEAD + "C0 A B 0.5f\n", "VSS"),
 ])
 def test_garbled_coupling_input_fails(text, ground):
     with pytest.raises(merge.MergeError):
