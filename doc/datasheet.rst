@@ -227,21 +227,21 @@ periodic noise analysis.
      - extracted
      - S
      - met
-   * - Hold feedthrough, 5 MHz full scale
+   * - Hold feedthrough, 5 MHz full scale, sample held at mid-scale
      - -60 dB
      - -90.5 dB
      - -87.8 dB (fs_hot)
      - extracted
      - S
      - met
-   * - Hold feedthrough, stretch goal
+   * - Hold feedthrough, stretch goal, sample held at mid-scale
      - -70 dB
      - -90.5 dB
      - -87.8 dB (fs_hot)
      - extracted
      - S
      - met
-   * - Hold feedthrough, cancellation target (own)
+   * - Hold feedthrough, cancellation target (own), sample held at mid-scale
      - -80 dB
      - -90.5 dB
      - -87.8 dB (fs_hot)
@@ -346,21 +346,21 @@ periodic noise analysis.
      - extracted
      - S
      - met
-   * - Core hold coupling, H1 - H2 per VIN (own)
+   * - Core hold coupling, H1 - H2 per VIN (own), sample held at mid-scale
      - -60 dB
      - -90.5 dB
      - -88.0 dB (fs_hot)
      - block alone
      - S
      - met
-   * - Model against transistor feedthrough
+   * - Model against transistor feedthrough, sample held at mid-scale
      - 2 dB
      - 0.295 dB
      - 0.802 dB (ss_cold)
      - model
      - S
      - met
-   * - Model feedthrough, cancellation target (own)
+   * - Model feedthrough, cancellation target (own), sample held at mid-scale
      - -80 dB
      - -90.8 dB
      - -88.2 dB (fs_hot)
@@ -375,6 +375,10 @@ periodic noise analysis.
      - S
      - missed
 
+The feedthrough and hold coupling rows are for a sample held at mid-scale
+(0.45 V). A sample held toward either end of the input range couples more,
+and held at 0.25 V at ff_hot it fails the own -80 dB cancellation target,
+while the -60 dB limit and the -70 dB stretch goal still hold.
 
 The output noise is split by ``benches/hold_noise.sp`` into the groups of
 the budget. At tt in run S the input devices, tails and degeneration give
@@ -483,7 +487,7 @@ gates, and the DAC steps through its 64 codes.
      - 0.0057
      - 0.0057
      - LSB
-   * - Core hold coupling, H1 - H2 per VIN
+   * - Core hold coupling, H1 - H2 per VIN, sample held at mid-scale
      - -60 max
      - -90.5
      - -91.5
@@ -834,7 +838,7 @@ corner of run S.
      - 231
      - 239
      - 238
-   * - Feedthrough, model / transistors (dB)
+   * - Feedthrough, model / transistors, sample held at mid-scale (dB)
      - -90.8 / -90.5
      - -92.3 / -91.5
      - -92.1 / -91.3
@@ -878,10 +882,11 @@ same record without noise. At full scale the model's THD falls from
 -79.2 dBc at 0.5 MHz to -72.5 dBc at 5.0 MHz at tt, and from -78.8 to
 -63.7 dBc at fs_hot. SNDR stays within 0.6 dB of 56.1 dB (tt) and 54.6 dB
 (fs_hot) over frequency and falls 6 dB for each halving of the amplitude,
-as the noise sets it. The model's feedthrough is within 0.33 dB of the
-transistors' from 1 to 10 MHz at tt, 0.85 dB at 15 MHz and 2.6 dB at
-20 MHz, where the model falls off faster (section 8). The results are in
-``doc/records/model_sweep.txt`` and ``doc/records/feedthrough_sweep.txt``.
+as the noise sets it. With the sample held at mid-scale, the model's
+feedthrough is within 0.33 dB of the transistors' from 1 to 10 MHz at tt,
+0.85 dB at 15 MHz and 2.6 dB at 20 MHz, where the model falls off faster
+(section 8). The results are in ``doc/records/model_sweep.txt`` and
+``doc/records/feedthrough_sweep.txt``.
 
 8. Curves
 =========
@@ -894,9 +899,9 @@ transistors' from 1 to 10 MHz at tt, 0.85 dB at 15 MHz and 2.6 dB at
 
 .. figure:: datasheet_feedthrough.png
 
-   Hold feedthrough against input frequency at tt, transistors beside the
-   model. Made by ``doc/datasheet_plots.py`` from run R, extracted and
-   model.
+   Hold feedthrough against input frequency at tt with the sample held at
+   mid-scale, transistors beside the model. Made by
+   ``doc/datasheet_plots.py`` from run R, extracted and model.
 
 .. figure:: datasheet_noise.png
 

@@ -288,8 +288,8 @@ hand and with single-device runs.
 4. Findings of the model
 ========================
 
-The Python model was built after the core was drawn. Its bench worked the
-cases below on the macro with the extracted core, and no block or budget of
+The Python model was built after the core was drawn. Its bench worked M1
+and M2 below on the macro with the extracted core, and no block or budget of
 the plan was changed, so no further review was held.
 
 .. list-table::
@@ -318,6 +318,12 @@ the plan was changed, so no further review was held.
        transistors and on the model.
      - Rows ``feedthrough_target`` and ``model_feedthrough``; planted
        fault ``circuit_s3_narrow``.
+   * - M3
+     - Sample held at 0.25 V: S1's junctions see the held level, S3's VREF;
+       the couplings differ and the own -80 dB target fails at ff_hot.
+     - low (own)
+     - None; rows name the mid-scale hold.
+     - None; no bench holds off mid-scale.
 
 5. Review of the plan for noise, power-down and the drawn macro
 ================================================================

@@ -66,8 +66,8 @@ gives every figure with its run.
 | Row | tt | Worst (corner) | Limit | Status | View |
 |---|---|---|---|---|---|
 | Held error over the input range | 2.97 mV | 4.53 mV (ff_hot) | 15 mV | met | blocks extracted |
-| Hold feedthrough, 5 MHz full scale | -90.5 dB | -87.8 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | blocks extracted |
-| Hold feedthrough, cancellation target (own) | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | blocks extracted |
+| Hold feedthrough, 5 MHz full scale, sample held at mid-scale | -90.5 dB | -87.8 dB (fs_hot) | -60 dB (stretch -70 dB) | met, stretch met | blocks extracted |
+| Hold feedthrough, cancellation target (own), sample held at mid-scale | -90.5 dB | -87.8 dB (fs_hot) | -80 dB | met | blocks extracted |
 | Held-sample THD, 4.84 MHz | -69.8 dBc | -62.4 dBc (ss_hot) | -60 dBc | met | blocks extracted |
 | Held-sample THD, 8 mismatch samples at tt and fs_hot (own) | -69.8 to -66.7 dBc | -61.5 dBc (fs_hot) | -60 dBc | met | blocks extracted |
 | Held-sample THD, 30 mismatch samples at fs_hot (`make thd-mismatch`) | | -59.7 dBc (1 of 30) | -60 dBc | missed | core extracted, other blocks schematic (commit cd2f29e) |
@@ -84,13 +84,13 @@ gives every figure with its run.
 | DAC time constant (own) | 3.98 ns | 5.30 ns (ss_hot) | 6 ns | met | blocks extracted |
 | Power-down supply current, IBIAS not counted (own) | 0.019 uA | 2.05 uA (fs_hot) | 1 uA at tt, 5 uA | met | blocks extracted |
 | Wake time, PD fall to a settled sample (own) | 0.12 us | 0.22 us (ss_cold, ff_hot, fs_hot) | 1 us | met | blocks extracted |
-| Core hold coupling, H1 - H2 (own) | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | core alone |
+| Core hold coupling, H1 - H2 (own), sample held at mid-scale | -90.5 dB | -88.0 dB (fs_hot) | -60 dB | met | core alone |
 | Amplifier phase margin with the core's pairs (own) | 74.5 deg | 65.0 deg (fs_hot) | 60 deg | met | amplifier alone |
 | Bias lines within 1 mV after PD falls (own) | 308 ns | 362 ns (ss_hot) | 500 ns | met | bias cell alone |
 | Driver TRK fall at the switch gates (own) | 33.0 ps | 37.9 ps (fs_hot) | 50 ps | met | driver alone |
 | DAC error over the 64 codes (own) | 0.0007 LSB | 0.0076 LSB (ss_hot) | 0.25 LSB | met | trim DAC alone |
-| Model against transistor feedthrough | 0.295 dB | 0.802 dB (ss_cold) | 2 dB | met | model |
-| Model feedthrough, cancellation target (own) | -90.8 dB | -88.2 dB (fs_hot) | -80 dB | met | model |
+| Model against transistor feedthrough, sample held at mid-scale | 0.295 dB | 0.802 dB (ss_cold) | 2 dB | met | model |
+| Model feedthrough, cancellation target (own), sample held at mid-scale | -90.8 dB | -88.2 dB (fs_hot) | -80 dB | met | model |
 | Model SNDR, 4.84 MHz full scale (stretch) | 56.4 dB | 54.8 dB (fs_hot) | 58 dB | missed | model |
 
 Each block is drawn by its own Magic script and passes DRC with zero errors
